@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# Types out the input waveforms and the expected reads of each bench sequence.
+# Usage: tclsh benches/mkstim.tcl slice|macro|macro_corner
+#
+# A cycle is {op row data}, op being R, W or I (idle), data a 16-bit word.
+# Inputs change 1 ns after the rising edge, while the latches are closed, so
+# the next cycle's values are already on the pins during the high phase.
+
+set bench [lindex $argv 0]
+set here [file dirname [info script]]
+set edge 0.1
+set start 10.0
+set input_delay 1.0
+
+# SEQUENCES
+proc checkerboard {row} {
+    expr {$row % 2 ? 0xAAAA : 0x5555}
+}
+
+switch $bench {
+    slice {
+        set high 5.0
+        set low 3.0
+        set width 1
+        set cycles {
+            {W 15 0} {R 15 0} {R 0 1} {W 0 0} {R 0 0} {W 15 1} {R 15 1} {R 0 0} {R 15 1}
+        }
+        set hold_last 2000.0
+    }
+    macro {
+        set high 50.0
+        set low 50.0
+        set width 16
+        set cycles {}
+        for {set row 0} {$row < 16} {incr row} {
+            lappend cycles [list W $row [checkerboard $row]]
+        }
+        for {set row 0} {$row < 16} {incr row} {
+            lappend cycles [list R $row [checkerboard $row]]
+            lappend cycles [list W $row [expr {0xFFFF ^ [checkerboard $row]}]]
+        }
+        for {set row 0} {$row < 16} {incr row} {
+            lappend cycles [list R $row [expr {0xFFFF ^ [checkerboard $row]}]]
+        }
+        set hold_last 0.0
+    }
+    macro_corner {
+        set high 50.0
+        set low 50.0
+        set width 16
+        set rows {0 5 10 15}
+        set cycles {}
+        foreach row $rows {
+            lappend cycles [list W $row [checkerboard $row]]
+        }
+        foreach row $rows {
+            lappend cycles [list R $row [checkerboard $row]]
+        }
+        foreach row $rows {
+            lappend cycles [list W $row [expr {0xFFFF ^ [checkerboard $row]}]]
+        }
+        foreach row $rows {
+            lappend cycles [list R $row [expr {0xFFFF ^ [checkerboard $row]}]]
+        }
+        lappend cycles {I 0 0}
+        set hold_last 0.0
+    }
+    default {
+        puts stderr "unknown sequence $bench"
+        exit 1
+    }
+}
+set period [expr {$high + $low}]
+
+# PIN LEVELS PER CYCLE
+proc levels {cycle width} {
+    lassign $cycle op row data
+    set pins [dict create RE [expr {$op eq "R" || $op eq "W"}] WE [expr {$op eq "W"}]]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set pins A$bit [expr {($row >> $bit) & 1}]
+    }
+    for {set bit 0} {$bit < $width} {incr bit} {
+        dict set pins D$bit [expr {$op eq "W" ? ($data >> $bit) & 1 : 0}]
+    }
+    return $pins
+}
+
+# PWL SOURCES
+set pins [dict keys [levels [lindex $cycles 0] $width]]
+set points [dict create]
+set first [levels [lindex $cycles 0] $width]
+foreach pin $pins {
+    dict set points $pin [list 0 [dict get $first $pin]]
+}
+set clock {0 0}
+set index 0
+foreach cycle $cycles {
+    set rise [expr {$start + $index * $period}]
+    set fall [expr {$rise + $high}]
+    if {$index == [llength $cycles] - 1} {
+        set fall [expr {$fall + $hold_last}]
+    }
+    lappend clock $rise 0 [expr {$rise + $edge}] 1 $fall 1 [expr {$fall + $edge}] 0
+    set next [lindex $cycles [expr {$index + 1}]]
+    if {$next ne ""} {
+        set now [levels $cycle $width]
+        set then [levels $next $width]
+        foreach pin $pins {
+            set change [expr {$rise + $input_delay}]
+            dict lappend points $pin $change [dict get $now $pin] [expr {$change + $edge}] [dict get $then $pin]
+        }
+    }
+    incr index
+}
+set stop [expr {$start + [llength $cycles] * $period + $hold_last}]
+
+proc pwl {name values} {
+    set words {}
+    foreach {time level} $values {
+        lappend words [format %gn $time] [expr {$level ? "{vdd}" : "0"}]
+    }
+    set line "V$name ${name}_SRC 0 PWL("
+    set lines {}
+    foreach word $words {
+        if {[string length $line] > 90} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $word"
+    }
+    lappend lines "$line )"
+    return [join $lines \n]
+}
+
+set out [list "* Input waveforms of the $bench sequence, typed out by benches/mkstim.tcl" \
+    ".param tstop=[format %gn $stop] tperiod=[format %gn $period] tstart=[format %gn $start]"]
+lappend out [pwl CLK $clock]
+foreach pin $pins {
+    lappend out [pwl $pin [dict get $points $pin]]
+}
+set fh [open [file join $here ${bench}_stimulus.spice] w]
+puts $fh [join $out \n]
+close $fh
+
+# EXPECTED CYCLES: op row data rise fall
+set out [list "# $bench sequence, typed out by benches/mkstim.tcl: op row data rise_ns fall_ns"]
+set index 0
+foreach cycle $cycles {
+    lassign $cycle op row data
+    set rise [expr {$start + $index * $period}]
+    set fall [expr {$rise + $high + ($index == [llength $cycles] - 1 ? $hold_last : 0)}]
+    lappend out [format "%s %d %d %g %g" $op $row $data [expr {$rise + $edge / 2}] [expr {$fall + $edge / 2}]]
+    incr index
+}
+set fh [open [file join $here ${bench}_sequence.txt] w]
+puts $fh [join $out \n]
+close $fh

@@ -1,0 +1,158 @@
+# Reading and measuring the tables that ngspice's wrdata writes with
+# wr_singlescale and wr_vecnames: a header of names, then one row a time point.
+
+namespace eval waves {}
+
+# Returns a dict of column name (lower case) to list of values.
+proc waves::read {path} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set fh [open $path]
+    set header [gets $fh]
+    set names [lmap name $header {string tolower $name}]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        close $fh
+        error "$path: no header of vector names"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set count [llength $names]
+    set line_number 1
+    while {[gets $fh line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != $count} {
+            close $fh
+            error "$path:$line_number: [llength $line] values where the header has $count"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                close $fh
+                error "$path:$line_number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    close $fh
+    if {[llength [dict get $columns time]] < 2} {
+        error "$path: fewer than two time points"
+    }
+    return $columns
+}
+
+proc waves::column {table name} {
+    set name [string tolower $name]
+    if {![dict exists $table $name]} {
+        error "no vector $name in the waveforms"
+    }
+    return [dict get $table $name]
+}
+
+# Times at which the signal crosses level in the given direction (rise, fall
+# or either), within [from, to], by linear interpolation.
+proc waves::crossings {times values level direction {from -1e99} {to 1e99}} {
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time >= $from && $previous_time <= $to} {
+            set rising [expr {$previous < $level && $value >= $level}]
+            set falling [expr {$previous > $level && $value <= $level}]
+            if {($rising && $direction ne "fall") || ($falling && $direction ne "rise")} {
+                set crossing [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / double($value - $previous)}]
+                if {$crossing >= $from && $crossing <= $to} {
+                    lappend found $crossing
+                }
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+proc waves::value_at {times values at} {
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at lies outside the run"
+    }
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous + ($value - $previous) * ($at - $previous_time) / double($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+}
+
+# Least and greatest value within [from, to], sample points only.
+proc waves::extremes {times values from to} {
+    set low 1e99
+    set high -1e99
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    if {$low > $high} {
+        error "no sample between $from and $to"
+    }
+    return [list $low $high]
+}
+
+# Mean over [from, to] by the trapezoid rule.
+proc waves::mean {times values from to} {
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
+        error "window $from to $to lies outside the run"
+    }
+    set area 0.0
+    set previous_time $from
+    set previous [waves::value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $to} {
+            set value [waves::value_at $times $values $to]
+            set time $to
+        }
+        set area [expr {$area + ($time - $previous_time) * ($value + $previous) / 2.0}]
+        set previous_time $time
+        set previous $value
+        if {$time >= $to} {
+            break
+        }
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# The rows of a sequence file from benches/mkstim.tcl: op row data rise fall (ns).
+proc waves::sequence {path} {
+    if {![file readable $path]} {
+        error "no sequence file $path"
+    }
+    set rows {}
+    set fh [open $path]
+    while {[gets $fh line] >= 0} {
+        if {[string match "#*" $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 5 || [lindex $line 0] ni {R W I}} {
+            close $fh
+            error "$path: cannot read '$line'"
+        }
+        lappend rows $line
+    }
+    close $fh
+    return $rows
+}
