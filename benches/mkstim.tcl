@@ -64,6 +64,7 @@ switch $bench {
         }
         lappend cycles {I 0 0}
         set hold_last 0.0
+        set idle 600.0
     }
     default {
         puts stderr "unknown sequence $bench"
@@ -71,6 +72,9 @@ switch $bench {
     }
 }
 set period [expr {$high + $low}]
+if {![info exists idle]} {
+    set idle 0.0
+}
 
 # PIN LEVELS PER CYCLE
 proc levels {cycle width} {
@@ -94,13 +98,15 @@ foreach pin $pins {
 }
 set clock {0 0}
 set index 0
+set rise $start
 foreach cycle $cycles {
-    set rise [expr {$start + $index * $period}]
     set fall [expr {$rise + $high}]
     if {$index == [llength $cycles] - 1} {
         set fall [expr {$fall + $hold_last}]
     }
-    lappend clock $rise 0 [expr {$rise + $edge}] 1 $fall 1 [expr {$fall + $edge}] 0
+    if {[lindex $cycle 0] ne "I"} {
+        lappend clock $rise 0 [expr {$rise + $edge}] 1 $fall 1 [expr {$fall + $edge}] 0
+    }
     set next [lindex $cycles [expr {$index + 1}]]
     if {$next ne ""} {
         set now [levels $cycle $width]
@@ -110,9 +116,11 @@ foreach cycle $cycles {
             dict lappend points $pin $change [dict get $now $pin] [expr {$change + $edge}] [dict get $then $pin]
         }
     }
+    lappend timing [list $rise $fall]
+    set rise [expr {[lindex $cycle 0] eq "I" ? $rise + $idle : $rise + $period}]
     incr index
 }
-set stop [expr {$start + [llength $cycles] * $period + $hold_last}]
+set stop [expr {$rise + $hold_last}]
 
 proc pwl {name values} {
     set words {}
@@ -144,14 +152,25 @@ close $fh
 
 # EXPECTED CYCLES: op row data rise fall
 set out [list "# $bench sequence, typed out by benches/mkstim.tcl: op row data rise_ns fall_ns"]
-set index 0
-foreach cycle $cycles {
+foreach cycle $cycles times $timing {
     lassign $cycle op row data
-    set rise [expr {$start + $index * $period}]
-    set fall [expr {$rise + $high + ($index == [llength $cycles] - 1 ? $hold_last : 0)}]
+    lassign $times rise fall
     lappend out [format "%s %d %d %g %g" $op $row $data [expr {$rise + $edge / 2}] [expr {$fall + $edge / 2}]]
-    incr index
 }
 set fh [open [file join $here ${bench}_sequence.txt] w]
 puts $fh [join $out \n]
 close $fh
+
+# START STATE OF THE WHOLE MACRO: every cell and output latch at 0
+if {$bench ne "slice"} {
+    set out [list "* Start state of the whole macro, typed out by benches/mkstim.tcl"]
+    for {set column 0} {$column < 16} {incr column} {
+        for {set row 0} {$row < 16} {incr row} {
+            lappend out ".ic v(xmacro.xcolumn$column.xcell$row.q)=0 v(xmacro.xcolumn$column.xcell$row.qb)={vdd}"
+        }
+        lappend out ".ic v(xmacro.xcolumn$column.xout.lq)=0 v(xmacro.xcolumn$column.xout.lqb)={vdd}"
+    }
+    set fh [open [file join $here macro_start.spice] w]
+    puts $fh [join $out \n]
+    close $fh
+}

@@ -119,17 +119,21 @@ Xflop CLK Q 0 0 VDD VDD QF sky130_fd_sc_hd__dfxtp_1
 CQ Q 0 10f
 
 * OTHER COLUMNS
-* Each line carries the gates that the other 15 columns and 21 latches hang on
-* it, as kit devices in m copies, and the full estimated wire.
+* Each line carries the gates that the other 15 columns and the other 15 input
+* latches hang on it, as kit devices in m copies, and the full estimated wire.
+* Per copy: PCH_B sees 5.88 um of hvt PMOS in precharge and sense_amp, and
+* 1.26 um of hvt PMOS and 0.84 um of NMOS in a latch; SE sees 0.84 um of PMOS
+* and 1.5 um of NMOS in and3, 0.42 um of hvt PMOS and 0.42 um of NMOS in
+* dout_latch; WD sees the 1.68 um foot.
 Xwire_PCH_B PCH_B 0 control_wire
 Xwire_SE SE 0 control_wire
 Xwire_WD WD 0 control_wire
 Xload_pch_hvt VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=5.88 L=0.15 m=15
-Xload_pch_latch_p VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 m=15
-Xload_pch_latch_n 0 PCH_B 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=15
+Xload_pch_latch_p VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.26 L=0.15 m=15
+Xload_pch_latch_n 0 PCH_B 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=15
 Xload_se_p VDD SE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=15
-Xload_se_hvt VDD SE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 m=15
-Xload_se_n 0 SE 0 0 sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 m=15
+Xload_se_hvt VDD SE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 m=15
+Xload_se_n 0 SE 0 0 sky130_fd_pr__nfet_01v8 W=1.92 L=0.15 m=15
 Xload_wd 0 WD 0 0 sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 m=15
 .subckt wordline_load WL VSS
 Xgate VSS WL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=15

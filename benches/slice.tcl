@@ -1,1 +1,136 @@
-puts "done = 1"
+source [file join [file dirname [info script]] sequence.tcl]
+
+namespace eval slice {
+    variable cells {0 {v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb)} 15 {v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb)}}
+}
+
+# Least split between DB and DBB as SE rises through half the supply, in mV.
+proc slice::se_split {table rows vdd} {
+    set times [waves::column $table time]
+    set strobe [waves::column $table v(se)]
+    set db [waves::column $table v(xcolumn.db)]
+    set dbb [waves::column $table v(xcolumn.dbb)]
+    set least ""
+    foreach row $rows {
+        lassign $row op - - rise fall
+        if {$op ne "R"} {
+            continue
+        }
+        set edges [waves::crossings $times $strobe [expr {$vdd / 2}] rise [expr {$rise * 1e-9}] [expr {$fall * 1e-9}]]
+        if {$edges eq ""} {
+            error "SE never rises in the read at $rise ns"
+        }
+        set at [lindex $edges 0]
+        set split [expr {abs([waves::value_at $times $db $at] - [waves::value_at $times $dbb $at]) * 1e3}]
+        set least [expr {$least eq "" ? $split : min($least, $split)}]
+    }
+    return $least
+}
+
+# Lowest level of either read bitline over every read and its precharge.
+proc slice::lowest_bitline {table rows} {
+    set times [waves::column $table time]
+    set lowest 1e9
+    set index -1
+    foreach row $rows {
+        incr index
+        lassign $row op - - rise
+        if {$op ne "R"} {
+            continue
+        }
+        set end [sequence::window_end $rows $index $times]
+        foreach name {v(rbl) v(rblb)} {
+            set lowest [expr {min($lowest, [lindex [waves::extremes $times [waves::column $table $name] [expr {$rise * 1e-9}] [expr {$end * 1e-9}]] 0])}]
+        }
+    }
+    return $lowest
+}
+
+# Least time from the last of WR, RD, WD and SE falling to PCH_B falling, in ns,
+# over the cycles that raise any of them.
+proc slice::precharge_margin {table rows vdd} {
+    set times [waves::column $table time]
+    set half [expr {$vdd / 2}]
+    set least ""
+    foreach row $rows {
+        lassign $row op - - rise fall
+        set from [expr {$rise * 1e-9}]
+        set to [expr {($fall + 3.0) * 1e-9}]
+        set last ""
+        foreach name {v(rd0) v(rd15) v(wr0) v(wr15) v(wd) v(se)} {
+            foreach edge [waves::crossings $times [waves::column $table $name] $half fall $from $to] {
+                set last [expr {$last eq "" ? $edge : max($last, $edge)}]
+            }
+        }
+        if {$last eq ""} {
+            continue
+        }
+        set precharge [waves::crossings $times [waves::column $table v(pch_b)] $half fall [expr {$fall * 1e-9}] $to]
+        if {$precharge eq ""} {
+            error "PCH_B does not fall within 3 ns of CLK falling at $fall ns"
+        }
+        set margin [expr {([lindex $precharge 0] - $last) * 1e9}]
+        set least [expr {$least eq "" ? $margin : min($least, $margin)}]
+    }
+    return $least
+}
+
+# Latest rise of PCH_B after the CLK edge, in ns: the input latches close
+# then, so A, D, RE and WE must be held at least this long.
+proc slice::latch_close {table rows vdd} {
+    set times [waves::column $table time]
+    set clock [waves::column $table v(clk)]
+    set precharge [waves::column $table v(pch_b)]
+    set latest ""
+    foreach row $rows {
+        lassign $row op - - rise
+        if {$op eq "I"} {
+            continue
+        }
+        set edge [expr {[sequence::clock_edge $times $clock $vdd $rise] * 1e-9}]
+        set closed [waves::crossings $times $precharge [expr {$vdd / 2}] rise $edge [expr {$edge + 3e-9}]]
+        if {$closed eq ""} {
+            error "PCH_B does not rise within 3 ns of the edge at $rise ns"
+        }
+        set delay [expr {([lindex $closed 0] - $edge) * 1e9}]
+        set latest [expr {$latest eq "" ? $delay : max($latest, $delay)}]
+    }
+    return $latest
+}
+
+proc slice::main {folder sequence_file vdd} {
+    variable cells
+    set table [waves::read [file join $folder slice.dat]]
+    set rows [waves::sequence $sequence_file]
+    set reads [lmap row $rows {expr {[lindex $row 0] eq "R" ? $row : [continue]}}]
+
+    set rd_pulses 0
+    foreach row $reads count [sequence::pulses $table $reads v(rd[lindex $row 1]) [expr {$vdd / 2}]] {
+        set rd_pulses [expr {max($rd_pulses, $count)}]
+    }
+    set se_pulses [tcl::mathfunc::max {*}[sequence::pulses $table $reads v(se) [expr {$vdd / 2}]]]
+
+    return [list \
+        access_ns [sequence::access $table $rows $vdd {v(q)} 1] \
+        bit_errors [sequence::bit_errors $table $rows $vdd {v(q)}] \
+        write_ns [sequence::write_time $table $rows $vdd $cells] \
+        tail_restarts [sequence::tail_restarts $table $rows v(xcolumn.tail)] \
+        se_split_mv [slice::se_split $table $rows $vdd] \
+        low_rbl_v [slice::lowest_bitline $table $rows] \
+        rd_pulses $rd_pulses \
+        se_pulses $se_pulses \
+        pch_margin_ns [slice::precharge_margin $table $rows $vdd] \
+        latch_close_ns [slice::latch_close $table $rows $vdd]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "slice.tcl"} {
+    if {[catch {
+        set figures [slice::main $::env(SIGNOFF_DIR) [file join [file dirname [info script]] slice_sequence.txt] $::env(SIGNOFF_VDD)]
+    } message]} {
+        puts stderr "slice: $message"
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

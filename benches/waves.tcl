@@ -112,6 +112,14 @@ proc waves::extremes {times values from to} {
 
 # Mean over [from, to] by the trapezoid rule.
 proc waves::mean {times values from to} {
+    # forgive the rounding of a window edge taken from the run's own ends
+    set slack [expr {1e-9 * ([lindex $times end] - [lindex $times 0])}]
+    if {$from < [lindex $times 0] && [lindex $times 0] - $from < $slack} {
+        set from [lindex $times 0]
+    }
+    if {$to > [lindex $times end] && $to - [lindex $times end] < $slack} {
+        set to [lindex $times end]
+    }
     if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
         error "window $from to $to lies outside the run"
     }

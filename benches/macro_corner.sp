@@ -1,0 +1,13 @@
+* sram9t_16x16 whole macro, checkerboard and its inverse in words 0, 5, 10 and 15, then standby
+.include benches/macro_fixture.spice
+.include benches/macro_corner_stimulus.spice
+
+.tran 50p {tstop} 0 1n
+.option method=gear
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata macro_corner.dat v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD)
+.endc
+.end
