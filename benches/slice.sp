@@ -158,6 +158,7 @@ Xgate VSS WL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=15
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 .ic v(xcolumn.xout.lq)={vdd} v(xcolumn.xout.lqb)=0
 
+.save v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(RBL) v(RBLB) v(xcolumn.DB) v(xcolumn.DBB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD) v(READ) v(SE_IN) v(RDEN) v(xcolumn.xand.yb) v(xcolumn.xout.lq) v(xcolumn.xout.lqb) v(xcolumn.xout.reset) v(xcolumn.xout.set)
 .tran 50p {tstop} 0 0.5n
 .option method=gear
 .control

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/mksch.tcl from xschem/src/and3.tcl} -200 -80 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p_A lab=A}
 C {devices/ipin.sym} -200 30 0 0 {name=p_B lab=B}
 C {devices/ipin.sym} -200 60 0 0 {name=p_C lab=C}

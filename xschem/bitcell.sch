@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/mksch.tcl from xschem/src/bitcell.tcl} -200 -80 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p_WR lab=WR}
 C {devices/ipin.sym} -200 30 0 0 {name=p_RD lab=RD}
 C {devices/iopin.sym} -200 60 0 0 {name=p_WBL lab=WBL}

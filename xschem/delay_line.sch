@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/mksch.tcl from xschem/src/delay_line.tcl} -200 -80 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p_IN lab=IN}
 C {devices/opin.sym} -200 30 0 0 {name=p_OUT lab=OUT}
 C {devices/iopin.sym} -200 60 0 0 {name=p_VDD lab=VDD}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/mksch.tcl from xschem/src/dout_latch.tcl} -200 -80 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p_EN lab=EN}
 C {devices/ipin.sym} -200 30 0 0 {name=p_DB lab=DB}
 C {devices/ipin.sym} -200 60 0 0 {name=p_DBB lab=DBB}

@@ -28,9 +28,11 @@ proc fet {name model nets width length {note ""}} {
     lappend ::devices [list $name $model $nets $width $length $note]
 }
 
-source [lindex $argv 0]
+set source [lindex $argv 0]
+source $source
 
 set out [list "v {xschem version=3.4.6 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+lappend out "T {Typed out by xschem/mksch.tcl from xschem/src/[file tail $source]} -200 -80 0 0 0.3 0.3 {}"
 
 # PORTS
 set y 0

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/mksch.tcl from xschem/src/precharge.tcl} -200 -80 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p_PCH_B lab=PCH_B}
 C {devices/iopin.sym} -200 30 0 0 {name=p_WBL lab=WBL}
 C {devices/iopin.sym} -200 60 0 0 {name=p_WBLB lab=WBLB}

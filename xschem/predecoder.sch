@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/mksch.tcl from xschem/src/predecoder.tcl} -200 -80 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p_A0 lab=A0}
 C {devices/ipin.sym} -200 30 0 0 {name=p_A1 lab=A1}
 C {devices/opin.sym} -200 60 0 0 {name=p_P0 lab=P0}

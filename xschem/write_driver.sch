@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/mksch.tcl from xschem/src/write_driver.tcl} -200 -80 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p_WD lab=WD}
 C {devices/ipin.sym} -200 30 0 0 {name=p_D lab=D}
 C {devices/ipin.sym} -200 60 0 0 {name=p_D_B lab=D_B}
