@@ -18,7 +18,7 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
-	@test -s $@
+	@grep -q "^X" $@ || { echo "$@ holds no device" >&2; rm -f $@; exit 1; }
 
 bench: netlists
 	signoff sim signoff/sram9t.toml $(BENCH) --corner $(CORNER)
