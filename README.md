@@ -30,13 +30,31 @@ The input latches are transparent while PCH_B is low and close when it rises, ab
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), from the run named in the last column. "CI run" is `signoff run -j 5 signoff/sram9t.toml` as `.ci/run` calls it, made on 2026-12-24 from commit RESULTS_COMMIT.
+Every figure below comes from the schematic (no layout exists yet), from the run named in the last column. "CI run" is `signoff run -j 5 signoff/sram9t.toml` as `.ci/run` calls it, made on 2026-12-24 from commit ba1a9ce, on a clean clone with an empty HOME. Its verdict was SIGNOFF OPEN: every binding row that is built is met, and what failed (the six rows of the model and the self-test, which are not built) stands in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corners of the result | Run |
+|---|---|---|---|---|
+| function_tt: bits wrong, whole macro, checkerboard and its inverse | 0 | 0 | tt | CI run, bench macro |
+| function: bits wrong, whole macro, words 0, 5, 10 and 15 | 0 | 0 at every corner | tt, ss, ff, sf, fs | CI run, bench macro_corner |
+| active_current: average supply current at 10 MHz | at most 60 uA | 29.0 uA | tt | CI run, bench macro |
+| standby: supply current, clock stopped | at most 3 uA | 1.29 uA at ff (tt 0.035, ss 0.028, sf 0.023, fs 0.385) | ff binds | CI run, bench macro_corner |
+| standby_stretch (stretch) | at most 0.5 uA | 1.29 uA at ff, missed, listed in signoff/pending | ff | CI run, bench macro_corner |
+| read_access: clock to valid Q | at most 6 ns | 2.37 ns at ss (tt 1.47, ff 1.22, sf 2.15, fs 1.87) | every corner | CI run, bench slice |
+| read_access_stretch (stretch) | at most 4 ns | 2.37 ns at ss, met | every corner | CI run, bench slice |
+| read_bits: bits read wrong over mismatch | 0 | 0 in each of 60 samples (20 each at tt, ss, fs) | tt, ss, fs | CI run, bench slice |
+| sense_stability: tail restarts in a read, clock held high | 0 | 0 at every corner | every corner | CI run, bench slice |
+| write_time: clock to cell settled | at most 2.5 ns | 1.03 ns at ss (tt 0.67, ff 0.54, sf 0.90, fs 0.84) | every corner | CI run, bench slice |
+| hold_snm: hold noise margin, least over mismatch | at least 200 mV | 578 mV (least of 100 samples, at -20 C) | ss at -20 and 85 C | CI run, bench snm |
+| read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 30.3 % (one column over a read of 1 and a read of 0: 485 fJ against 696 fJ) | tt | CI run, bench energy |
+| input_setup (the project's own row, no bound) | none | +0.015 ns at sf (tt -0.061, ss -0.014, ff -0.067, fs -0.120) | every corner | CI run, bench input_timing |
+| input_hold (the project's own row, no bound) | none | 0.362 ns at ss (tt 0.243, ff 0.187, sf 0.329, fs 0.263), listed in signoff/pending | every corner | CI run, bench input_timing |
+| model_access, bist_bench, bist_reset, bist_routing, bist_setup, bist_hold | | not built yet, listed in signoff/pending | | |
+
+The planted fault (tests/faults/amp_tail_on_se.patch, the amplifier's tail driven by SE alone) is caught by the energy bench in the same CI run: its saving falls to 7.0 %.
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of the project's kind. The first writes a checkerboard and its inverse into the whole macro and reads them back at typical (about 40 CPU-minutes and 4.5 GB). The second runs the project's own tests.
+Two commands do all the set-up on a fresh machine of the project's kind. The first writes a checkerboard and its inverse into the whole macro and reads them back at typical (about 30 CPU-minutes and 3.0 GB). The second runs the project's own tests.
 
 ```
 make bench BENCH=macro CORNER=tt
@@ -63,6 +81,15 @@ make test
 
 ## Measured cost
 
-One run of each bench at tt on this machine (8 cores, 24 GB), measured with GNU time around `signoff sim ... --corner tt --samples 0`. Times are CPU seconds of the single ngspice thread and its post script.
+One run of each bench at tt on this machine (8 cores, 24 GB), measured with GNU time around `signoff sim signoff/sram9t.toml BENCH --corner tt --samples 0`, the six benches at once, on 2026-12-24 from commit ba1a9ce. Times are user and system CPU seconds of the single ngspice thread and its post script.
 
-COST_TABLE
+| Bench | Runs in CI | CPU of one run at tt | Peak memory | Architecture's budget a run |
+|---|---|---|---|---|
+| macro | 1 | 1776 s (29.6 min) | 3.0 GB | 30 min: met |
+| macro_corner | 5 | 669 s (11.1 min) | 3.0 GB | 10 min: over |
+| slice | 65 (5 corners and 60 mismatch samples) | 54.3 s | 0.59 GB | 40 s: over |
+| snm | 100 (50 samples at each temperature) | 2.5 s | 0.10 GB | 6 s: met |
+| energy | 2 (the bench and the planted fault) | 10.1 s | 0.44 GB | 2 min: met |
+| input_timing | 5 | 130 s | 0.75 GB | none set (the project's own bench) |
+
+macro_corner and slice take longer than their budgets, and this is listed in signoff/pending (bench_cost). The whole of `.ci/run` on a clean clone of ba1a9ce took 37 minutes of wall time (2220 s, of which `signoff run -j 5` took 2212 s), with a peak of 3.0 GB in any one process.
