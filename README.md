@@ -92,4 +92,4 @@ One run of each bench at tt on this machine (8 cores, 24 GB), measured with GNU 
 | energy | 2 (the bench and the planted fault) | 10.1 s | 0.44 GB | 2 min: met |
 | input_timing | 5 | 130 s | 0.75 GB | none set (the project's own bench) |
 
-macro_corner and slice take longer than their budgets, and this is listed in signoff/pending (bench_cost). The whole of `.ci/run` on a clean clone of ba1a9ce took 37 minutes of wall time (2220 s, of which `signoff run -j 5` took 2212 s), with a peak of 3.0 GB in any one process.
+macro_corner and slice take longer than their budgets, and this is listed in signoff/pending (bench_cost). The whole of `.ci/run` on a clean clone of ba1a9ce took 37 minutes of wall time (2220 s, of which `signoff run -j 5` took 2212 s), with a peak of 3.0 GB in any one process. A later clean-clone run, from commit bfd7437, whose changes since ba1a9ce touch only the README, the design review and the pending list, printed the same figures and took 27 minutes (1644 s, of which `signoff run -j 5` took 1640 s).
