@@ -17,11 +17,17 @@ proc sequence::clock_edge {times clock vdd rise_ns} {
 
 # End of a cycle's window: the next cycle's rise, or the end of the run.
 proc sequence::window_end {rows index times} {
-    set next [lindex $rows [expr {$index + 1}]]
-    if {$next eq ""} {
-        return [expr {[lindex $times end] * 1e9}]
+    lindex [sequence::window_ends $rows $times] $index
+}
+
+# window_end of every row, in row order.
+proc sequence::window_ends {rows times} {
+    if {![llength $rows]} {
+        return {}
     }
-    return [lindex $next 3]
+    set ends [lmap row [lrange $rows 1 end] {lindex $row 3}]
+    lappend ends [expr {[lindex $times end] * 1e9}]
+    return $ends
 }
 
 # Time in ns after which the signal stays inside its band [low, high] up to
@@ -62,14 +68,11 @@ proc sequence::band {bit vdd} {
 proc sequence::bit_errors {table rows vdd q_names {judge_ns 6.0}} {
     set times [waves::column $table time]
     set errors 0
-    set index -1
-    foreach row $rows {
-        incr index
+    foreach row $rows end [sequence::window_ends $rows $times] {
         lassign $row op - data rise
         if {$op ne "R"} {
             continue
         }
-        set end [sequence::window_end $rows $index $times]
         set judged [list [expr {min($rise + $judge_ns, $end - 0.01)}] [expr {$end - 0.01}]]
         set bit_index 0
         foreach name $q_names {
@@ -97,15 +100,12 @@ proc sequence::access {table rows vdd q_names start_word} {
     set clock [waves::column $table v(clk)]
     set previous $start_word
     set worst ""
-    set index -1
-    foreach row $rows {
-        incr index
+    foreach row $rows end [sequence::window_ends $rows $times] {
         lassign $row op - data rise
         if {$op ne "R"} {
             continue
         }
         set edge [sequence::clock_edge $times $clock $vdd $rise]
-        set end [sequence::window_end $rows $index $times]
         set bit_index 0
         foreach name $q_names {
             set bit [expr {($data >> $bit_index) & 1}]
@@ -131,16 +131,13 @@ proc sequence::write_time {table rows vdd cells} {
     set times [waves::column $table time]
     set clock [waves::column $table v(clk)]
     set worst ""
-    set index -1
-    foreach row $rows {
-        incr index
+    foreach row $rows end [sequence::window_ends $rows $times] {
         lassign $row op cell_row data rise
         if {$op ne "W" || ![dict exists $cells $cell_row]} {
             continue
         }
         lassign [dict get $cells $cell_row] q_name qb_name
         set edge [sequence::clock_edge $times $clock $vdd $rise]
-        set end [sequence::window_end $rows $index $times]
         set bit [expr {$data & 1}]
         set settled $edge
         foreach name [list $q_name $qb_name] value [list $bit [expr {!$bit}]] {

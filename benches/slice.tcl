@@ -31,14 +31,11 @@ proc slice::se_split {table rows vdd} {
 proc slice::lowest_bitline {table rows} {
     set times [waves::column $table time]
     set lowest 1e9
-    set index -1
-    foreach row $rows {
-        incr index
+    foreach row $rows end [sequence::window_ends $rows $times] {
         lassign $row op - - rise
         if {$op ne "R"} {
             continue
         }
-        set end [sequence::window_end $rows $index $times]
         foreach name {v(rbl) v(rblb)} {
             set lowest [expr {min($lowest, [lindex [waves::extremes $times [waves::column $table $name] [expr {$rise * 1e-9}] [expr {$end * 1e-9}]] 0])}]
         }
