@@ -33,3 +33,7 @@ Fix: the bench asks for a 50 ps step with a 0.5 ns maximum. A run now takes abou
 ## Integer arithmetic in the waveform measures
 The first run of the project's tests found crossing times and interpolated values of 0 and 1 where 0.5 and 1.5 were due. Tcl divided integers when a test gave whole-number samples.
 Fix: the interpolations divide by a double.
+
+## A stretch row listed as pending failed the sign-off
+The missed standby stretch (1.29 uA at ff against 0.5 uA) was first listed in signoff/pending under its spec row. A stretch row gates nothing, so nothing failed under that pending row, and signoff failed the run and asked for the row to be removed.
+Fix: the miss stays on the pending list under a key of its own, standby_leakage, and signoff prints the stretch row as missed in every run.
