@@ -1,16 +1,17 @@
 BLOCKS := bitcell precharge write_driver sense_amp and3 dout_latch row_driver predecoder delay_line clock_gen input_latch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CORNER ?= tt
 BENCH ?= slice
 
-.PHONY: all netlists schematics bench check test clean
-all: netlists
+# Corners and supplies of the crossings run outside CI: process corner,
+# then the condition that differs from that corner's own
+CROSSINGS := ss:temp=85 ff:vdd=1.62 ff:temp=-20 tt:vdd=1.62 tt:vdd=1.98
 
-schematics: $(BLOCKS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/src/%.tcl xschem/mksch.tcl
-	tclsh xschem/mksch.tcl $< > $@
+.PHONY: all netlists layout bench check test crossings plots clean
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -20,14 +21,40 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@grep -q "^X" $@ || { echo "$@ holds no device" >&2; rm -f $@; exit 1; }
 
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null
+	@test -s build/layout/column.gds && test -s build/layout/column_ref.gds || { echo "Magic wrote no GDS" >&2; exit 1; }
+
 bench: netlists
 	signoff sim signoff/sram9t.toml $(BENCH) --corner $(CORNER)
 
 test:
 	tclsh tests/all.tcl
 
-check: netlists
+check: netlists layout
+	signoff run signoff/column.toml
 	signoff run signoff/sram9t.toml
+
+# Each crossing runs in folders of its own, so that they can run at once: the
+# nominal slice and macro_corner, and the hold margin over its mismatch run.
+crossings: netlists layout
+	@mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$corner-$$(echo $$at | tr '=.' '_p'); \
+	    signoff sim signoff/sram9t.toml slice macro_corner --corner $$corner --at $$at --samples 0 \
+	        --out build/crossings/$$name > build/crossings/$$name.log 2>&1 & \
+	    signoff sim signoff/sram9t.toml snm --corner $$corner --at $$at \
+	        --out build/crossings/$$name-snm > build/crossings/$$name-snm.log 2>&1 & \
+	done; wait
+	tclsh benches/crossings.tcl build/crossings
+
+plots: doc/column.png
+
+doc/column.png: build/layout/column.gds doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py build/layout/column.gds $@
 
 clean:
 	rm -rf build

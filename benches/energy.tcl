@@ -3,6 +3,7 @@ source [file join [file dirname [file normalize [info script]]] waves.tcl]
 namespace eval energy {
     variable expected {1 0}   ;# data of the reads, in bench order
     variable paths {self ref}
+    variable writes 2         ;# cycles that set the start state, ahead of the reads
 }
 
 # Every vector that the measurement reads must hold finite numbers, since
@@ -19,13 +20,16 @@ proc energy::vector {table name} {
 
 # READ WINDOWS
 # Each read runs from its CLK rise to the next, so n reads need n + 1 rises.
-proc energy::windows {time clock vdd} {
+# Windows of the reads, from each read's rise to the next rise; the write
+# cycles ahead of them are left out.
+proc energy::windows {time clock vdd writes} {
     variable expected
     set rises [waves::crossings $time $clock [expr {$vdd / 2.0}] rise]
-    set wanted [expr {[llength $expected] + 1}]
+    set wanted [expr {$writes + [llength $expected] + 1}]
     if {[llength $rises] != $wanted} {
         error "CLK rises [llength $rises] times where the bench has $wanted rises"
     }
+    set rises [lrange $rises $writes end]
     set windows {}
     foreach from [lrange $rises 0 end-1] to [lrange $rises 1 end] {
         lappend windows [list $from $to]
@@ -34,14 +38,14 @@ proc energy::windows {time clock vdd} {
 }
 
 # Returns a dict of the figures, energies in fJ and voltages in V.
-proc energy::measure {table vdd} {
+proc energy::measure {table vdd {writes 0}} {
     variable expected
     variable paths
     if {![string is double -strict $vdd] || !($vdd > 0 && $vdd < 10)} {
         error "supply '$vdd' is no voltage"
     }
     set time [energy::vector $table time]
-    set windows [energy::windows $time [energy::vector $table v(clk)] $vdd]
+    set windows [energy::windows $time [energy::vector $table v(clk)] $vdd $writes]
     set from [lindex $windows 0 0]
     set to [lindex $windows end 1]
 
@@ -94,7 +98,7 @@ proc energy::main {} {
         }
     }
     set table [waves::read [file join $::env(SIGNOFF_DIR) energy.dat]]
-    set figures [energy::measure $table $::env(SIGNOFF_VDD)]
+    set figures [energy::measure $table $::env(SIGNOFF_VDD) $energy::writes]
     set errors [dict get $figures read_errors]
     if {$errors == 0} {
         puts [format "saving_pct = %.2f" [dict get $figures saving_pct]]

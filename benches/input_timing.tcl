@@ -1,4 +1,6 @@
 source [file join [file dirname [info script]] waves.tcl]
+source [file join [file dirname [info script]] session.tcl]
+source [file join [file dirname [info script]] search.tcl]
 
 namespace eval timing {
     variable words 16
@@ -28,42 +30,7 @@ namespace eval timing {
     }
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable session ""
-    variable runs 0
     variable measured [dict create]
-}
-
-# BISECTION
-
-# Smallest value in [low, high] at which the command prefix passes, after a
-# fixed number of halvings. The prefix must fail at low and pass at high.
-proc timing::bisect {passes low high steps} {
-    if {$low >= $high} {
-        error "empty bracket from $low to $high"
-    }
-    if {[timing::verdict $passes $low]} {
-        error "passes at the low end $low, so the bracket holds no threshold"
-    }
-    if {![timing::verdict $passes $high]} {
-        error "fails at the high end $high, so the bracket holds no threshold"
-    }
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[timing::verdict $passes $middle]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return $high
-}
-
-proc timing::verdict {passes value} {
-    set result [{*}$passes $value]
-    if {![string is boolean -strict $result]} {
-        error "'$result' from the pass test at $value is not a verdict"
-    }
-    return [string is true $result]
 }
 
 # JUDGEMENT
@@ -217,12 +184,12 @@ proc timing::deck {header netlist root vdd} {
 
     lappend lines "* INPUT LATCHES"
     foreach pin $pins {
-        lappend lines "Xlatch_$pin $pin PCH_B ${pin}_L ${pin}_LB VDD 0 input_latch"
+        lappend lines "Xlatch_$pin $pin LG ${pin}_L ${pin}_LB VDD 0 input_latch"
     }
     lappend lines ""
 
     lappend lines "* CONTROL AND DECODE" \
-        "Xclock CLK RE_L WE_L PCH_B READ RDEN WREN WD SE_IN SE VDD 0 clock_gen" \
+        "Xclock CLK RE_L WE_L PCH_B LG READ RDEN WREN WD SE_IN SE VDD 0 clock_gen" \
         "Xdelay READ SE_IN VDD 0 delay_line" \
         "Xpredecode_low A0_L A1_L PL0 PL1 PL2 PL3 VDD 0 predecoder" \
         "Xpredecode_high A2_L A3_L PH0 PH1 PH2 PH3 VDD 0 predecoder"
@@ -243,7 +210,7 @@ proc timing::deck {header netlist root vdd} {
     }
     for {set column 0} {$column < $columns} {incr column} {
         lappend lines "Xcolumn$column $wordlines" \
-            "+ PCH_B WD SE D${column}_L D${column}_LB Q$column WBL$column WBLB$column RBL$column RBLB$column VDD 0 column" \
+            "+ PCH_B WD SE D${column}_L D${column}_LB Q$column WBL$column WBLB$column RBL$column RBLB$column VDD VDD 0 column" \
             "Xwire_bitlines$column WBL$column WBLB$column RBL$column RBLB$column 0 bitline_wires" \
             "Xflop$column CLK Q$column 0 0 VDD VDD QF$column sky130_fd_sc_hd__dfxtp_1" \
             "CQ$column Q$column 0 10f"
@@ -255,11 +222,12 @@ proc timing::deck {header netlist root vdd} {
     set others [expr {16 - $columns}]
     lappend lines "* OTHER COLUMNS" \
         "Xwire_PCH_B PCH_B 0 control_wire" \
+        "Xwire_LG LG 0 control_wire" \
         "Xwire_SE SE 0 control_wire" \
         "Xwire_WD WD 0 control_wire" \
         "Xload_pch_hvt VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=5.88 L=0.15 m=$others" \
-        "Xload_pch_latch_p VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.26 L=0.15 m=$others" \
-        "Xload_pch_latch_n 0 PCH_B 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=$others" \
+        "Xload_lg_p VDD LG VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.26 L=0.15 m=$others" \
+        "Xload_lg_n 0 LG 0 0 sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 m=$others" \
         "Xload_se_p VDD SE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=$others" \
         "Xload_se_hvt VDD SE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 m=$others" \
         "Xload_se_n 0 SE 0 0 sky130_fd_pr__nfet_01v8 W=1.92 L=0.15 m=$others" \
@@ -285,64 +253,11 @@ proc timing::deck {header netlist root vdd} {
 }
 
 # NGSPICE SESSION
-# One interactive ngspice holds the circuit for every run of a corner, since
-# setting up its kit devices costs far more than a run. Each step moves the
-# bus sources with alter and runs the transient again.
-
-# The simulator settings are those that signoff gives its own decks.
+# One interactive ngspice holds the circuit for every run of a corner. Each
+# step moves the bus sources with alter and runs the transient again.
 proc timing::start {folder deck} {
-    variable session
-    set fh [open [file join $folder .spiceinit] w]
-    puts $fh "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $fh
-    set path [file join $folder input_timing.sp]
-    set fh [open $path w]
-    puts -nonewline $fh $deck
-    close $fh
-    set here [pwd]
-    cd $folder
-    try {
-        set session [open [list | ngspice -p input_timing.sp 2>@1] r+]
-    } finally {
-        cd $here
-    }
-    fconfigure $session -buffering line
-    timing::command "set wr_singlescale\nset wr_vecnames\nsave [timing::vectors]"
-}
-
-# Sends lines to ngspice and returns its output up to a marker, failing on
-# any sign of an error.
-proc timing::command {text} {
-    variable session
-    variable runs
-    set marker "@@done[incr runs]"
-    puts $session $text
-    puts $session "echo $marker"
-    set output {}
-    while {1} {
-        if {[gets $session line] < 0} {
-            error "ngspice ended early:\n[join [lrange $output end-20 end] \n]"
-        }
-        if {$line eq $marker} {
-            break
-        }
-        lappend output $line
-    }
-    foreach line $output {
-        if {[regexp -nocase {error|abort|too small|singular|no such|not found|unknown|cannot} $line]} {
-            error "ngspice: $line"
-        }
-    }
-    return $output
-}
-
-proc timing::stop {} {
-    variable session
-    if {$session ne ""} {
-        catch {puts $session quit}
-        catch {close $session}
-        set session ""
-    }
+    session::start $folder input_timing $deck
+    session::command "save [timing::vectors]"
 }
 
 proc timing::vectors {} {
@@ -376,7 +291,7 @@ proc timing::simulate {folder vdd kind offset} {
     set result [file join $folder input_timing.dat]
     file delete $result
     lappend lines "tran 10p ${stop}n 0 20p" "wrdata $result [timing::vectors]" "destroy all"
-    timing::command [join $lines \n]
+    session::command [join $lines \n]
 
     lassign [timing::judge $result $kind [timing::moving $before $after] $vdd] wrong pin_ns
     dict set measured $kind [format %.6f $offset] $pin_ns
@@ -415,11 +330,11 @@ proc timing::measure {folder header netlist root vdd {brackets {setup {-0.32 0.3
         set figures {}
         dict for {kind bracket} $brackets {
             lassign $bracket low high steps
-            set offset [timing::bisect [list timing::simulate $folder $vdd $kind] $low $high $steps]
+            set offset [search::bisect [list timing::simulate $folder $vdd $kind] $low $high $steps]
             dict set figures ${kind}_ns [dict get $measured $kind [format %.6f $offset]]
         }
     } finally {
-        timing::stop
+        session::stop
     }
     return $figures
 }

@@ -7,11 +7,17 @@ namespace eval macro {
     }
 }
 
-# Mean supply current in uA over [from, to] ns. ngspice gives the current
+# Mean current in uA over [from, to] ns drawn from the named supplies, the
+# periphery's VDD and the array's VDDA by default. ngspice gives the current
 # into the source's positive node, so the supply's own is its negative.
-proc macro::supply_ua {table from_ns to_ns} {
-    set current [lmap value [waves::column $table i(vdd)] {expr {-$value}}]
-    expr {[waves::mean [waves::column $table time] $current [expr {$from_ns * 1e-9}] [expr {$to_ns * 1e-9}]] * 1e6}
+proc macro::supply_ua {table from_ns to_ns {sources {i(vdd) i(vdda)}}} {
+    set times [waves::column $table time]
+    set total 0.0
+    foreach source $sources {
+        set current [lmap value [waves::column $table $source] {expr {-$value}}]
+        set total [expr {$total + [waves::mean $times $current [expr {$from_ns * 1e-9}] [expr {$to_ns * 1e-9}]]}]
+    }
+    expr {$total * 1e6}
 }
 
 # Alternating reads and writes: from the first read to the cycle after the
@@ -37,7 +43,7 @@ proc macro::active_ua {table rows} {
 }
 
 # The last 100 ns of the idle tail, which must hold CLK low for 500 ns or more.
-proc macro::standby_ua {table rows} {
+proc macro::standby_ua {table rows {sources {i(vdd) i(vdda)}}} {
     set idle [lsearch -index 0 -exact $rows I]
     if {$idle < 1} {
         error "the sequence has no idle tail after a clocked cycle"
@@ -48,7 +54,7 @@ proc macro::standby_ua {table rows} {
     if {$low < 500} {
         error "CLK is low for only $low ns at the end of the run"
     }
-    macro::supply_ua $table [expr {$end - 100}] $end
+    macro::supply_ua $table [expr {$end - 100}] $end $sources
 }
 
 proc macro::main {bench folder sequence_file vdd} {
@@ -61,7 +67,9 @@ proc macro::main {bench folder sequence_file vdd} {
             lappend figures idd_active_ua [macro::active_ua $table $rows] access_ns [sequence::access $table $rows $vdd $outputs 0]
         }
         macro_corner {
-            lappend figures idd_standby_ua [macro::standby_ua $table $rows]
+            lappend figures idd_standby_ua [macro::standby_ua $table $rows] \
+                idd_standby_array_ua [macro::standby_ua $table $rows i(vdda)] \
+                idd_standby_periphery_ua [macro::standby_ua $table $rows i(vdd)]
         }
         default {
             error "unknown bench $bench"

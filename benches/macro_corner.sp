@@ -4,13 +4,13 @@
 
 * Only the vectors that the measures read are kept, since the whole macro
 * would otherwise hold gigabytes of waveforms.
-.save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD)
-.tran 50p {tstop} 0 1n
+.save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD) i(VDDA)
+.tran 50p {tstop} 0 5n
 .option method=gear
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata macro_corner.dat v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD)
+wrdata macro_corner.dat v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD) i(VDDA)
 .endc
 .end

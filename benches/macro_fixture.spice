@@ -4,8 +4,9 @@
 .include netlist/sram9t_16x16.spice
 .include benches/macro_start.spice
 
-* SUPPLY
+* SUPPLIES, the array's apart
 VDD VDD 0 {vdd}
+VDDA VDDA 0 {vdd}
 
 * INPUT DRIVERS
 Xbuf_CLK CLK_SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_2
@@ -34,7 +35,7 @@ Xbuf_D15 D15_SRC 0 0 VDD VDD D15 sky130_fd_sc_hd__buf_2
 
 * MACRO
 Xmacro CLK A0 A1 A2 A3 RE WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 sram9t_16x16
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDA 0 sram9t_16x16
 
 * OUTPUT LOADS
 Xflop0 CLK Q0 0 0 VDD VDD QF0 sky130_fd_sc_hd__dfxtp_1

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Types out the input waveforms and the expected reads of each bench sequence.
-# Usage: tclsh benches/mkstim.tcl slice|macro|macro_corner
+# Usage: tclsh benches/mkstim.tcl slice|macro|macro_corner|column
 #
 # A cycle is {op row data}, op being R, W or I (idle), data a 16-bit word.
 # Inputs change 1 ns after the rising edge, while the latches are closed, so
@@ -11,6 +11,24 @@ set here [file dirname [info script]]
 set edge 0.1
 set start 10.0
 set input_delay 1.0
+
+proc pwl {name values} {
+    set words {}
+    foreach {time level} $values {
+        lappend words [format %gn $time] [expr {$level ? "{vdd}" : "0"}]
+    }
+    set line "V$name ${name}_SRC 0 PWL("
+    set lines {}
+    foreach word $words {
+        if {[string length $line] > 90} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $word"
+    }
+    lappend lines "$line )"
+    return [join $lines \n]
+}
 
 # SEQUENCES
 proc checkerboard {row} {
@@ -66,10 +84,91 @@ switch $bench {
         set hold_last 0.0
         set idle 600.0
     }
+    column {
+        set high 5.0
+        set low 3.0
+        set cycles {
+            {B 0 1} {W 15 0} {R 15 0} {R 0 1} {W 0 0} {R 0 0} {W 15 1} {R 15 1} {R 0 0} {R 15 1}
+        }
+    }
     default {
         puts stderr "unknown sequence $bench"
         exit 1
     }
+}
+
+# COLUMN CONTROL LINES
+# The drawn column alone takes the wordlines, PCH_B, WD, SE, D and D_B that
+# clock_gen and the row drivers give it in the slice at tt, each as a source
+# edge about 0.1 ns ahead of the line's own crossing, in ns from the cycle's
+# CLK edge (rise) or from CLK falling (fall). Cycle B writes every row at once
+# and so sets the start state without any initial condition.
+if {$bench eq "column"} {
+    set offsets {
+        PCH_B {rise 0.31 fall 1.66} WD {rise 0.21 fall 0.28} WR {rise 0.43 fall 0.41}
+        RD {rise 0.53 to 1.05} SE {rise 0.85 to 1.65} D {fall 1.56}
+    }
+    set lines {WR0 WR15 WRX RD0 RD15 PCH_B WD SE D D_B}
+    set points [dict create]
+    foreach line $lines {
+        dict set points $line {0 0}
+    }
+    set bit [lindex $cycles 0 2]
+    dict set points D [list 0 $bit]
+    dict set points D_B [list 0 [expr {!$bit}]]
+    proc pulse {line on off} {
+        upvar points points edge edge
+        dict lappend points $line $on 0 [expr {$on + $edge}] 1 $off 1 [expr {$off + $edge}] 0
+    }
+    set rise $start
+    set index 0
+    foreach cycle $cycles {
+        lassign $cycle op row data
+        set fall [expr {$rise + $high}]
+        pulse PCH_B [expr {$rise + [dict get $offsets PCH_B rise]}] [expr {$fall + [dict get $offsets PCH_B fall]}]
+        switch $op {
+            B - W {
+                set rows [expr {$op eq "B" ? {WR0 WR15 WRX} : "WR$row"}]
+                foreach line $rows {
+                    pulse $line [expr {$rise + [dict get $offsets WR rise]}] [expr {$fall + [dict get $offsets WR fall]}]
+                }
+                pulse WD [expr {$rise + [dict get $offsets WD rise]}] [expr {$fall + [dict get $offsets WD fall]}]
+            }
+            R {
+                pulse RD$row [expr {$rise + [dict get $offsets RD rise]}] [expr {$rise + [dict get $offsets RD to]}]
+                pulse SE [expr {$rise + [dict get $offsets SE rise]}] [expr {$rise + [dict get $offsets SE to]}]
+            }
+        }
+        # data for the next cycle follows LG's fall, as the input latches give it
+        set next [lindex $cycles [incr index]]
+        if {$next ne "" && [lindex $next 0] in {B W} && [lindex $next 2] != $bit} {
+            set bit [lindex $next 2]
+            set at [expr {$fall + [dict get $offsets D fall]}]
+            dict lappend points D $at [expr {!$bit}] [expr {$at + $edge}] $bit
+            dict lappend points D_B $at $bit [expr {$at + $edge}] [expr {!$bit}]
+        }
+        lappend timing [list $rise $fall]
+        set rise [expr {$rise + $high + $low}]
+    }
+    set out [list "* Control lines of the column sequence, typed out by benches/mkstim.tcl" \
+        ".param tstop=[format %gn $rise]"]
+    foreach line $lines {
+        lappend out [pwl $line [dict get $points $line]]
+    }
+    set fh [open [file join $here column_stimulus.spice] w]
+    puts $fh [join $out \n]
+    close $fh
+    set out [list "# column sequence, typed out by benches/mkstim.tcl: op row data rise_ns fall_ns"]
+    foreach cycle $cycles times $timing {
+        lassign $cycle op row data
+        lassign $times rise fall
+        set op [expr {$op eq "B" ? "W" : $op}]
+        lappend out [format "%s %d %d %g %g" $op $row $data [expr {$rise + $edge / 2}] [expr {$fall + $edge / 2}]]
+    }
+    set fh [open [file join $here column_sequence.txt] w]
+    puts $fh [join $out \n]
+    close $fh
+    exit 0
 }
 set period [expr {$high + $low}]
 if {![info exists idle]} {
@@ -122,23 +221,6 @@ foreach cycle $cycles {
 }
 set stop [expr {$rise + $hold_last}]
 
-proc pwl {name values} {
-    set words {}
-    foreach {time level} $values {
-        lappend words [format %gn $time] [expr {$level ? "{vdd}" : "0"}]
-    }
-    set line "V$name ${name}_SRC 0 PWL("
-    set lines {}
-    foreach word $words {
-        if {[string length $line] > 90} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " $word"
-    }
-    lappend lines "$line )"
-    return [join $lines \n]
-}
 
 set out [list "* Input waveforms of the $bench sequence, typed out by benches/mkstim.tcl" \
     ".param tstop=[format %gn $stop] tperiod=[format %gn $period] tstart=[format %gn $start]"]

@@ -17,16 +17,16 @@ Xbuf_WE WE_SRC 0 0 VDD VDD WE sky130_fd_sc_hd__buf_2
 Xbuf_D0 D0_SRC 0 0 VDD VDD D0 sky130_fd_sc_hd__buf_2
 
 * INPUT LATCHES
-Xlatch_A0 A0 PCH_B A0_L A0_LB VDD 0 input_latch
-Xlatch_A1 A1 PCH_B A1_L A1_LB VDD 0 input_latch
-Xlatch_A2 A2 PCH_B A2_L A2_LB VDD 0 input_latch
-Xlatch_A3 A3 PCH_B A3_L A3_LB VDD 0 input_latch
-Xlatch_RE RE PCH_B RE_L RE_LB VDD 0 input_latch
-Xlatch_WE WE PCH_B WE_L WE_LB VDD 0 input_latch
-Xlatch_D0 D0 PCH_B D0_L D0_LB VDD 0 input_latch
+Xlatch_A0 A0 LG A0_L A0_LB VDD 0 input_latch
+Xlatch_A1 A1 LG A1_L A1_LB VDD 0 input_latch
+Xlatch_A2 A2 LG A2_L A2_LB VDD 0 input_latch
+Xlatch_A3 A3 LG A3_L A3_LB VDD 0 input_latch
+Xlatch_RE RE LG RE_L RE_LB VDD 0 input_latch
+Xlatch_WE WE LG WE_L WE_LB VDD 0 input_latch
+Xlatch_D0 D0 LG D0_L D0_LB VDD 0 input_latch
 
 * CONTROL AND DECODE
-Xclock CLK RE_L WE_L PCH_B READ RDEN WREN WD SE_IN SE VDD 0 clock_gen
+Xclock CLK RE_L WE_L PCH_B LG READ RDEN WREN WD SE_IN SE VDD 0 clock_gen
 Xdelay READ SE_IN VDD 0 delay_line
 Xpredecode_low A0_L A1_L PL0 PL1 PL2 PL3 VDD 0 predecoder
 Xpredecode_high A2_L A3_L PH0 PH1 PH2 PH3 VDD 0 predecoder
@@ -113,7 +113,7 @@ Xload_WR15 WR15 0 wordline_load
 
 * COLUMN UNDER TEST
 Xcolumn WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
-+ PCH_B WD SE D0_L D0_LB Q WBL WBLB RBL RBLB VDD 0 column
++ PCH_B WD SE D0_L D0_LB Q WBL WBLB RBL RBLB VDD VDD 0 column
 Xwire_bitlines WBL WBLB RBL RBLB 0 bitline_wires
 Xflop CLK Q 0 0 VDD VDD QF sky130_fd_sc_hd__dfxtp_1
 CQ Q 0 10f
@@ -121,16 +121,17 @@ CQ Q 0 10f
 * OTHER COLUMNS
 * Each line carries the gates that the other 15 columns and the other 15 input
 * latches hang on it, as kit devices in m copies, and the full estimated wire.
-* Per copy: PCH_B sees 5.88 um of hvt PMOS in precharge and sense_amp, and
-* 1.26 um of hvt PMOS and 0.84 um of NMOS in a latch; SE sees 0.84 um of PMOS
+* Per copy: PCH_B sees 5.88 um of hvt PMOS in precharge and sense_amp, LG
+* 1.26 um of hvt PMOS and 1.26 um of NMOS in a latch; SE sees 0.84 um of PMOS
 * and 1.5 um of NMOS in and3, 0.42 um of hvt PMOS and 0.42 um of NMOS in
 * dout_latch; WD sees the 1.68 um foot.
 Xwire_PCH_B PCH_B 0 control_wire
+Xwire_LG LG 0 control_wire
 Xwire_SE SE 0 control_wire
 Xwire_WD WD 0 control_wire
 Xload_pch_hvt VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=5.88 L=0.15 m=15
-Xload_pch_latch_p VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.26 L=0.15 m=15
-Xload_pch_latch_n 0 PCH_B 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=15
+Xload_lg_p VDD LG VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.26 L=0.15 m=15
+Xload_lg_n 0 LG 0 0 sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 m=15
 Xload_se_p VDD SE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=15
 Xload_se_hvt VDD SE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 m=15
 Xload_se_n 0 SE 0 0 sky130_fd_pr__nfet_01v8 W=1.92 L=0.15 m=15
@@ -158,13 +159,13 @@ Xgate VSS WL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=15
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 .ic v(xcolumn.xout.lq)={vdd} v(xcolumn.xout.lqb)=0
 
-.save v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(RBL) v(RBLB) v(xcolumn.DB) v(xcolumn.DBB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD) v(READ) v(SE_IN) v(RDEN) v(xcolumn.xand.yb) v(xcolumn.xout.lq) v(xcolumn.xout.lqb) v(xcolumn.xout.reset) v(xcolumn.xout.set)
-.tran 50p {tstop} 0 0.5n
+.save v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(LG) v(RBL) v(RBLB) v(xcolumn.DB) v(xcolumn.DBB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD) v(READ) v(SE_IN) v(RDEN) v(xcolumn.xand.yb) v(xcolumn.xout.lq) v(xcolumn.xout.lqb) v(xcolumn.xout.reset) v(xcolumn.xout.set)
+.tran 50p {tstop} 0 2n
 .option method=gear
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata slice.dat v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(RBL) v(RBLB) v(xcolumn.DB) v(xcolumn.DBB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD) v(READ) v(SE_IN) v(RDEN) v(xcolumn.xand.yb) v(xcolumn.xout.lq) v(xcolumn.xout.lqb) v(xcolumn.xout.reset) v(xcolumn.xout.set)
+wrdata slice.dat v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(LG) v(RBL) v(RBLB) v(xcolumn.DB) v(xcolumn.DBB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD) v(READ) v(SE_IN) v(RDEN) v(xcolumn.xand.yb) v(xcolumn.xout.lq) v(xcolumn.xout.lqb) v(xcolumn.xout.reset) v(xcolumn.xout.set)
 .endc
 .end

@@ -4,12 +4,12 @@ namespace eval slice {
     variable cells {0 {v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb)} 15 {v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb)}}
 }
 
-# Least split between DB and DBB as SE rises through half the supply, in mV.
+# Least split between RBL and RBLB as SE rises through half the supply, in mV.
 proc slice::se_split {table rows vdd} {
     set times [waves::column $table time]
     set strobe [waves::column $table v(se)]
-    set db [waves::column $table v(xcolumn.db)]
-    set dbb [waves::column $table v(xcolumn.dbb)]
+    set db [waves::column $table v(rbl)]
+    set dbb [waves::column $table v(rblb)]
     set least ""
     foreach row $rows {
         lassign $row op - - rise fall
@@ -43,41 +43,42 @@ proc slice::lowest_bitline {table rows} {
     return $lowest
 }
 
-# Least time from the last of WR, RD, WD and SE falling to PCH_B falling, in ns,
-# over the cycles that raise any of them.
-proc slice::precharge_margin {table rows vdd} {
+# Least time from the last of WR, RD, WD and SE falling to the gate line
+# (PCH_B or LG) falling, in ns, over the cycles that raise any of them.
+proc slice::fall_margin {table rows vdd gate} {
     set times [waves::column $table time]
     set half [expr {$vdd / 2}]
+    set name [string toupper [string range $gate 2 end-1]]
     set least ""
     foreach row $rows {
         lassign $row op - - rise fall
         set from [expr {$rise * 1e-9}]
         set to [expr {($fall + 3.0) * 1e-9}]
         set last ""
-        foreach name {v(rd0) v(rd15) v(wr0) v(wr15) v(wd) v(se)} {
-            foreach edge [waves::crossings $times [waves::column $table $name] $half fall $from $to] {
+        foreach line {v(rd0) v(rd15) v(wr0) v(wr15) v(wd) v(se)} {
+            foreach edge [waves::crossings $times [waves::column $table $line] $half fall $from $to] {
                 set last [expr {$last eq "" ? $edge : max($last, $edge)}]
             }
         }
         if {$last eq ""} {
             continue
         }
-        set precharge [waves::crossings $times [waves::column $table v(pch_b)] $half fall [expr {$fall * 1e-9}] $to]
-        if {$precharge eq ""} {
-            error "PCH_B does not fall within 3 ns of CLK falling at $fall ns"
+        set gated [waves::crossings $times [waves::column $table $gate] $half fall [expr {$fall * 1e-9}] $to]
+        if {$gated eq ""} {
+            error "$name does not fall within 3 ns of CLK falling at $fall ns"
         }
-        set margin [expr {([lindex $precharge 0] - $last) * 1e9}]
+        set margin [expr {([lindex $gated 0] - $last) * 1e9}]
         set least [expr {$least eq "" ? $margin : min($least, $margin)}]
     }
     return $least
 }
 
-# Latest rise of PCH_B after the CLK edge, in ns: the input latches close
-# then, so A, D, RE and WE must be held at least this long.
+# Latest rise of the latch gate LG after the CLK edge, in ns: the input
+# latches close then, so A, D, RE and WE must be held about this long.
 proc slice::latch_close {table rows vdd} {
     set times [waves::column $table time]
     set clock [waves::column $table v(clk)]
-    set precharge [waves::column $table v(pch_b)]
+    set gate [waves::column $table v(lg)]
     set latest ""
     foreach row $rows {
         lassign $row op - - rise
@@ -85,9 +86,9 @@ proc slice::latch_close {table rows vdd} {
             continue
         }
         set edge [expr {[sequence::clock_edge $times $clock $vdd $rise] * 1e-9}]
-        set closed [waves::crossings $times $precharge [expr {$vdd / 2}] rise $edge [expr {$edge + 3e-9}]]
+        set closed [waves::crossings $times $gate [expr {$vdd / 2}] rise $edge [expr {$edge + 3e-9}]]
         if {$closed eq ""} {
-            error "PCH_B does not rise within 3 ns of the edge at $rise ns"
+            error "LG does not rise within 3 ns of the edge at $rise ns"
         }
         set delay [expr {([lindex $closed 0] - $edge) * 1e9}]
         set latest [expr {$latest eq "" ? $delay : max($latest, $delay)}]
@@ -116,7 +117,8 @@ proc slice::main {folder sequence_file vdd} {
         low_rbl_v [slice::lowest_bitline $table $rows] \
         rd_pulses $rd_pulses \
         se_pulses $se_pulses \
-        pch_margin_ns [slice::precharge_margin $table $rows $vdd] \
+        pch_margin_ns [slice::fall_margin $table $rows $vdd v(pch_b)] \
+        lg_margin_ns [slice::fall_margin $table $rows $vdd v(lg)] \
         latch_close_ns [slice::latch_close $table $rows $vdd]]
 }
 

@@ -1,37 +1,37 @@
-* sram9t_16x16, 16 words of 16 bits.
-* Typed out by netlist/mktop.tcl.
+* sram9t_16x16, 16 words of 16 bits
 
 .subckt sram9t_16x16 CLK A0 A1 A2 A3 RE WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0
-+ Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
++ Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDA VSS
 
-* INPUT LATCHES, transparent while PCH_B is low
-Xlatch_A0 A0 PCH_B A0_L A0_LB VDD VSS input_latch
-Xlatch_A1 A1 PCH_B A1_L A1_LB VDD VSS input_latch
-Xlatch_A2 A2 PCH_B A2_L A2_LB VDD VSS input_latch
-Xlatch_A3 A3 PCH_B A3_L A3_LB VDD VSS input_latch
-Xlatch_RE RE PCH_B RE_L RE_LB VDD VSS input_latch
-Xlatch_WE WE PCH_B WE_L WE_LB VDD VSS input_latch
-Xlatch_D0 D0 PCH_B D0_L D0_LB VDD VSS input_latch
-Xlatch_D1 D1 PCH_B D1_L D1_LB VDD VSS input_latch
-Xlatch_D2 D2 PCH_B D2_L D2_LB VDD VSS input_latch
-Xlatch_D3 D3 PCH_B D3_L D3_LB VDD VSS input_latch
-Xlatch_D4 D4 PCH_B D4_L D4_LB VDD VSS input_latch
-Xlatch_D5 D5 PCH_B D5_L D5_LB VDD VSS input_latch
-Xlatch_D6 D6 PCH_B D6_L D6_LB VDD VSS input_latch
-Xlatch_D7 D7 PCH_B D7_L D7_LB VDD VSS input_latch
-Xlatch_D8 D8 PCH_B D8_L D8_LB VDD VSS input_latch
-Xlatch_D9 D9 PCH_B D9_L D9_LB VDD VSS input_latch
-Xlatch_D10 D10 PCH_B D10_L D10_LB VDD VSS input_latch
-Xlatch_D11 D11 PCH_B D11_L D11_LB VDD VSS input_latch
-Xlatch_D12 D12 PCH_B D12_L D12_LB VDD VSS input_latch
-Xlatch_D13 D13 PCH_B D13_L D13_LB VDD VSS input_latch
-Xlatch_D14 D14 PCH_B D14_L D14_LB VDD VSS input_latch
-Xlatch_D15 D15 PCH_B D15_L D15_LB VDD VSS input_latch
+* INPUT LATCHES, transparent while LG is low
+Xlatch_A0 A0 LG A0_L A0_LB VDD VSS input_latch
+Xlatch_A1 A1 LG A1_L A1_LB VDD VSS input_latch
+Xlatch_A2 A2 LG A2_L A2_LB VDD VSS input_latch
+Xlatch_A3 A3 LG A3_L A3_LB VDD VSS input_latch
+Xlatch_RE RE LG RE_L RE_LB VDD VSS input_latch
+Xlatch_WE WE LG WE_L WE_LB VDD VSS input_latch
+Xlatch_D0 D0 LG D0_L D0_LB VDD VSS input_latch
+Xlatch_D1 D1 LG D1_L D1_LB VDD VSS input_latch
+Xlatch_D2 D2 LG D2_L D2_LB VDD VSS input_latch
+Xlatch_D3 D3 LG D3_L D3_LB VDD VSS input_latch
+Xlatch_D4 D4 LG D4_L D4_LB VDD VSS input_latch
+Xlatch_D5 D5 LG D5_L D5_LB VDD VSS input_latch
+Xlatch_D6 D6 LG D6_L D6_LB VDD VSS input_latch
+Xlatch_D7 D7 LG D7_L D7_LB VDD VSS input_latch
+Xlatch_D8 D8 LG D8_L D8_LB VDD VSS input_latch
+Xlatch_D9 D9 LG D9_L D9_LB VDD VSS input_latch
+Xlatch_D10 D10 LG D10_L D10_LB VDD VSS input_latch
+Xlatch_D11 D11 LG D11_L D11_LB VDD VSS input_latch
+Xlatch_D12 D12 LG D12_L D12_LB VDD VSS input_latch
+Xlatch_D13 D13 LG D13_L D13_LB VDD VSS input_latch
+Xlatch_D14 D14 LG D14_L D14_LB VDD VSS input_latch
+Xlatch_D15 D15 LG D15_L D15_LB VDD VSS input_latch
 
 * CONTROL
-Xclock CLK RE_L WE_L PCH_B READ RDEN WREN WD SE_IN SE VDD VSS clock_gen
+Xclock CLK RE_L WE_L PCH_B LG READ RDEN WREN WD SE_IN SE VDD VSS clock_gen
 Xdelay READ SE_IN VDD VSS delay_line
 Xwire_PCH_B PCH_B VSS control_wire
+Xwire_LG LG VSS control_wire
 Xwire_SE SE VSS control_wire
 Xwire_WD WD VSS control_wire
 
@@ -87,69 +87,69 @@ Xrow15 PL3 PH3 RDEN WREN RD15 WR15 VDD VSS row_driver
 Xwire_RD15 RD15 VSS wordline_wire
 Xwire_WR15 WR15 VSS wordline_wire
 
-* COLUMNS
-Xcolumn0 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D0_L D0_LB Q0 WBL0 WBLB0 RBL0 RBLB0
-+ VDD VSS column
+* COLUMNS, the array on its own rail VDDA
+Xcolumn0 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D0_L D0_LB Q0 WBL0 WBLB0 RBL0 RBLB0 VDD VDDA VSS column
 Xwire_bitlines0 WBL0 WBLB0 RBL0 RBLB0 VSS bitline_wires
-Xcolumn1 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D1_L D1_LB Q1 WBL1 WBLB1 RBL1 RBLB1
-+ VDD VSS column
+Xcolumn1 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D1_L D1_LB Q1 WBL1 WBLB1 RBL1 RBLB1 VDD VDDA VSS column
 Xwire_bitlines1 WBL1 WBLB1 RBL1 RBLB1 VSS bitline_wires
-Xcolumn2 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D2_L D2_LB Q2 WBL2 WBLB2 RBL2 RBLB2
-+ VDD VSS column
+Xcolumn2 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D2_L D2_LB Q2 WBL2 WBLB2 RBL2 RBLB2 VDD VDDA VSS column
 Xwire_bitlines2 WBL2 WBLB2 RBL2 RBLB2 VSS bitline_wires
-Xcolumn3 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D3_L D3_LB Q3 WBL3 WBLB3 RBL3 RBLB3
-+ VDD VSS column
+Xcolumn3 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D3_L D3_LB Q3 WBL3 WBLB3 RBL3 RBLB3 VDD VDDA VSS column
 Xwire_bitlines3 WBL3 WBLB3 RBL3 RBLB3 VSS bitline_wires
-Xcolumn4 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D4_L D4_LB Q4 WBL4 WBLB4 RBL4 RBLB4
-+ VDD VSS column
+Xcolumn4 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D4_L D4_LB Q4 WBL4 WBLB4 RBL4 RBLB4 VDD VDDA VSS column
 Xwire_bitlines4 WBL4 WBLB4 RBL4 RBLB4 VSS bitline_wires
-Xcolumn5 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D5_L D5_LB Q5 WBL5 WBLB5 RBL5 RBLB5
-+ VDD VSS column
+Xcolumn5 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D5_L D5_LB Q5 WBL5 WBLB5 RBL5 RBLB5 VDD VDDA VSS column
 Xwire_bitlines5 WBL5 WBLB5 RBL5 RBLB5 VSS bitline_wires
-Xcolumn6 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D6_L D6_LB Q6 WBL6 WBLB6 RBL6 RBLB6
-+ VDD VSS column
+Xcolumn6 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D6_L D6_LB Q6 WBL6 WBLB6 RBL6 RBLB6 VDD VDDA VSS column
 Xwire_bitlines6 WBL6 WBLB6 RBL6 RBLB6 VSS bitline_wires
-Xcolumn7 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D7_L D7_LB Q7 WBL7 WBLB7 RBL7 RBLB7
-+ VDD VSS column
+Xcolumn7 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D7_L D7_LB Q7 WBL7 WBLB7 RBL7 RBLB7 VDD VDDA VSS column
 Xwire_bitlines7 WBL7 WBLB7 RBL7 RBLB7 VSS bitline_wires
-Xcolumn8 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D8_L D8_LB Q8 WBL8 WBLB8 RBL8 RBLB8
-+ VDD VSS column
+Xcolumn8 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D8_L D8_LB Q8 WBL8 WBLB8 RBL8 RBLB8 VDD VDDA VSS column
 Xwire_bitlines8 WBL8 WBLB8 RBL8 RBLB8 VSS bitline_wires
-Xcolumn9 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D9_L D9_LB Q9 WBL9 WBLB9 RBL9 RBLB9
-+ VDD VSS column
+Xcolumn9 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D9_L D9_LB Q9 WBL9 WBLB9 RBL9 RBLB9 VDD VDDA VSS column
 Xwire_bitlines9 WBL9 WBLB9 RBL9 RBLB9 VSS bitline_wires
-Xcolumn10 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D10_L D10_LB Q10 WBL10 WBLB10 RBL10
-+ RBLB10 VDD VSS column
+Xcolumn10 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D10_L D10_LB Q10 WBL10 WBLB10 RBL10 RBLB10 VDD VDDA VSS column
 Xwire_bitlines10 WBL10 WBLB10 RBL10 RBLB10 VSS bitline_wires
-Xcolumn11 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D11_L D11_LB Q11 WBL11 WBLB11 RBL11
-+ RBLB11 VDD VSS column
+Xcolumn11 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D11_L D11_LB Q11 WBL11 WBLB11 RBL11 RBLB11 VDD VDDA VSS column
 Xwire_bitlines11 WBL11 WBLB11 RBL11 RBLB11 VSS bitline_wires
-Xcolumn12 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D12_L D12_LB Q12 WBL12 WBLB12 RBL12
-+ RBLB12 VDD VSS column
+Xcolumn12 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D12_L D12_LB Q12 WBL12 WBLB12 RBL12 RBLB12 VDD VDDA VSS column
 Xwire_bitlines12 WBL12 WBLB12 RBL12 RBLB12 VSS bitline_wires
-Xcolumn13 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D13_L D13_LB Q13 WBL13 WBLB13 RBL13
-+ RBLB13 VDD VSS column
+Xcolumn13 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D13_L D13_LB Q13 WBL13 WBLB13 RBL13 RBLB13 VDD VDDA VSS column
 Xwire_bitlines13 WBL13 WBLB13 RBL13 RBLB13 VSS bitline_wires
-Xcolumn14 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D14_L D14_LB Q14 WBL14 WBLB14 RBL14
-+ RBLB14 VDD VSS column
+Xcolumn14 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D14_L D14_LB Q14 WBL14 WBLB14 RBL14 RBLB14 VDD VDDA VSS column
 Xwire_bitlines14 WBL14 WBLB14 RBL14 RBLB14 VSS bitline_wires
-Xcolumn15 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 RD0 RD1 RD2 RD3 RD4
-+ RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_B WD SE D15_L D15_LB Q15 WBL15 WBLB15 RBL15
-+ RBLB15 VDD VSS column
+Xcolumn15 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_B WD SE D15_L D15_LB Q15 WBL15 WBLB15 RBL15 RBLB15 VDD VDDA VSS column
 Xwire_bitlines15 WBL15 WBLB15 RBL15 RBLB15 VSS bitline_wires
 .ends

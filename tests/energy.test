@@ -5,7 +5,7 @@ source [file join $::root benches energy.tcl]
 # Each path draws a steady current inside them and 1 mA outside, which a
 # wrong window would pick up. Vectors are breakpoint lists {ns value} over
 # a common grid, and any of them can be replaced.
-set grid {0 5 9.9 9.95 10.05 11 12 13 60 60.1 109.9 109.95 110.05 111 112 113 160 160.1
+set grid {0 1 1.1 2 2.1 3 3.1 4 4.1 5 9.9 9.95 10.05 11 12 13 60 60.1 109.9 109.95 110.05 111 112 113 160 160.1
     209.9 209.95 210.05 211 215}
 
 proc waveform {points time} {
@@ -42,8 +42,8 @@ proc synthetic {args} {
     return $table
 }
 
-proc figures {table {vdd 1.8}} {
-    set figures [energy::measure $table $vdd]
+proc figures {table {vdd 1.8} {writes 0}} {
+    set figures [energy::measure $table $vdd $writes]
     return [dict map {name value} $figures {
         format [expr {[string is integer $value] ? "%d" : "%.3f"}] $value
     }]
@@ -100,6 +100,19 @@ test energy-returned "a self path that returns charge to its source counts negat
 test energy-no-reference "a reference source that delivers nothing fails" -body {
     energy::measure [synthetic i(vref) {0 1e-6 215 1e-6}] 1.8
 } -returnCodes error -match glob -result "*reference path drew no energy*"
+
+test energy-writes "two write cycles ahead of the reads are left out of the windows" -body {
+    set clock {0 0 1 0 1.1 1.8 2 1.8 2.1 0 3 0 3.1 1.8 4 1.8 4.1 0 9.95 0 10.05 1.8 60 1.8 60.1 0 109.95 0 110.05 1.8
+        160 1.8 160.1 0 209.95 0 210.05 1.8 215 1.8}
+    set figures [figures [synthetic v(clk) $clock] 1.8 2]
+    dict with figures {
+        list $energy_self_fj $energy_ref_fj $saving_pct
+    }
+} -result {720.000 1800.000 60.000}
+
+test energy-writes-missing "a bench with write cycles whose clock lacks them fails" -body {
+    energy::measure [synthetic] 1.8 2
+} -returnCodes error -match glob -result "*CLK rises 3 times where the bench has 5 rises*"
 
 # LOWEST READ BITLINE
 test low-rbl-first "the deeper dip in the first read is the lowest, the dip before the window is not" -body {

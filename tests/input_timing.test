@@ -9,7 +9,7 @@ proc threshold_passes {threshold value} {
 
 proc search {threshold low high steps} {
     set ::calls 0
-    format %.3f [timing::bisect [list threshold_passes $threshold] $low $high $steps]
+    format %.3f [search::bisect [list threshold_passes $threshold] $low $high $steps]
 }
 
 # BISECTION
@@ -59,7 +59,7 @@ test bisect-fails-everywhere "a bracket that fails at both ends fails" -body {
 } -returnCodes error -match glob -result "fails at the high end*"
 
 test bisect-inverted "a pass test that passes low and fails high fails" -body {
-    timing::bisect {apply {{value} {expr {$value < 0}}}} -0.64 0.64 7
+    search::bisect {apply {{value} {expr {$value < 0}}}} -0.64 0.64 7
 } -returnCodes error -match glob -result "passes at the low end*"
 
 test bisect-empty "a bracket with its ends swapped fails" -body {
@@ -67,11 +67,11 @@ test bisect-empty "a bracket with its ends swapped fails" -body {
 } -returnCodes error -match glob -result "empty bracket*"
 
 test bisect-no-verdict "a pass test that returns no verdict fails" -body {
-    timing::bisect {apply {{value} {return 0.5}}} -0.64 0.64 7
+    search::bisect {apply {{value} {return 0.5}}} -0.64 0.64 7
 } -returnCodes error -match glob -result "*is not a verdict"
 
 test bisect-error "an error in a run stops the search" -body {
-    timing::bisect {apply {{value} {error "ngspice: timestep too small"}}} -0.64 0.64 7
+    search::bisect {apply {{value} {error "ngspice: timestep too small"}}} -0.64 0.64 7
 } -returnCodes error -result "ngspice: timestep too small"
 
 # SYNTHETIC RUNS

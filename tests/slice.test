@@ -7,14 +7,14 @@ set two_reads {{R 0 0 10.05 15.05} {R 15 1 20.05 25.05}}
 
 # SPLIT AT SE
 test split-least "the smaller split at SE of two reads, in either order" -body {
-    set signals [list v(clk) $clock_pair v(se) {0 0 11 0 11.1 1.8 12 1.8 12.1 0 21 0 21.1 1.8 22 1.8 22.1 0} v(xcolumn.db) {0 1.8}]
-    set first_small [make_table [concat $signals {v(xcolumn.dbb) {0 1.8 10.5 1.8 11.5 0.8 20.5 1.8 21.5 0.3}}]]
-    set first_large [make_table [concat $signals {v(xcolumn.dbb) {0 1.8 10.5 1.8 11.5 0.3 20.5 1.8 21.5 0.8}}]]
+    set signals [list v(clk) $clock_pair v(se) {0 0 11 0 11.1 1.8 12 1.8 12.1 0 21 0 21.1 1.8 22 1.8 22.1 0} v(rbl) {0 1.8}]
+    set first_small [make_table [concat $signals {v(rblb) {0 1.8 10.5 1.8 11.5 0.8 20.5 1.8 21.5 0.3}}]]
+    set first_large [make_table [concat $signals {v(rblb) {0 1.8 10.5 1.8 11.5 0.3 20.5 1.8 21.5 0.8}}]]
     list [format %.0f [slice::se_split $first_small $two_reads 1.8]] [format %.0f [slice::se_split $first_large $two_reads 1.8]]
 } -result {550 550}
 
 test split-no-strobe "a read without SE fails" -body {
-    set table [make_table [list v(clk) $clock_pair v(se) {0 0} v(xcolumn.db) {0 1.8} v(xcolumn.dbb) {0 1.8}]]
+    set table [make_table [list v(clk) $clock_pair v(se) {0 0} v(rbl) {0 1.8} v(rblb) {0 1.8}]]
     slice::se_split $table $one_read 1.8
 } -returnCodes error -match glob -result "SE never rises*"
 
@@ -29,15 +29,29 @@ test margin-last-fall "PCH_B at 16.0 ns after WD at 15.3 ns leaves 0.7 ns" -body
     set quiet {0 0}
     set table [make_table [list v(clk) $clock_pair v(pch_b) {0 1.8 15.95 1.8 16.05 0} v(wd) {0 0 10.5 0 10.6 1.8 15.25 1.8 15.35 0} \
         v(rd0) $quiet v(rd15) $quiet v(wr0) {0 0 10.5 0 10.6 1.8 15.15 1.8 15.25 0} v(wr15) $quiet v(se) $quiet]]
-    format %.2f [slice::precharge_margin $table {{W 0 0 10.05 15.05}} 1.8]
+    format %.2f [slice::fall_margin $table {{W 0 0 10.05 15.05}} 1.8 v(pch_b)]
 } -result 0.70
 
 test margin-late-precharge "PCH_B ahead of WR gives a negative margin" -body {
     set quiet {0 0}
     set table [make_table [list v(clk) $clock_pair v(pch_b) {0 1.8 15.15 1.8 15.25 0} v(wd) $quiet \
         v(rd0) $quiet v(rd15) $quiet v(wr0) {0 0 10.5 0 10.6 1.8 15.45 1.8 15.55 0} v(wr15) $quiet v(se) $quiet]]
-    format %.2f [slice::precharge_margin $table {{W 0 0 10.05 15.05}} 1.8]
+    format %.2f [slice::fall_margin $table {{W 0 0 10.05 15.05}} 1.8 v(pch_b)]
 } -result -0.30
+
+test margin-lg "LG at 15.6 ns after WR at 15.2 ns leaves 0.4 ns, whatever PCH_B does" -body {
+    set quiet {0 0}
+    set table [make_table [list v(clk) $clock_pair v(pch_b) {0 1.8 15.05 1.8 15.15 0} v(lg) {0 1.8 15.55 1.8 15.65 0} v(wd) $quiet \
+        v(rd0) $quiet v(rd15) $quiet v(wr0) {0 0 10.5 0 10.6 1.8 15.15 1.8 15.25 0} v(wr15) $quiet v(se) $quiet]]
+    format %.2f [slice::fall_margin $table {{W 0 0 10.05 15.05}} 1.8 v(lg)]
+} -result 0.40
+
+test margin-lg-never "an LG that never falls fails, naming LG" -body {
+    set quiet {0 0}
+    set table [make_table [list v(clk) $clock_pair v(lg) {0 1.8} v(wd) $quiet \
+        v(rd0) $quiet v(rd15) $quiet v(wr0) {0 0 10.5 0 10.6 1.8 15.15 1.8 15.25 0} v(wr15) $quiet v(se) $quiet]]
+    slice::fall_margin $table {{W 0 0 10.05 15.05}} 1.8 v(lg)
+} -returnCodes error -match glob -result "LG does not fall*"
 
 # WHOLE POST
 test main-missing "a run folder without the table fails" -body {
@@ -45,13 +59,13 @@ test main-missing "a run folder without the table fails" -body {
 } -returnCodes error -match glob -result "no waveform file*"
 
 # LATCH CLOSE
-test close-latest "PCH_B rising 0.4 and 0.7 ns after two edges gives 0.7 ns, in either order" -body {
-    set early_late [make_table [list v(clk) $clock_pair v(pch_b) {0 0 10.4 0 10.5 1.8 16 1.8 16.1 0 20.7 0 20.8 1.8}]]
-    set late_early [make_table [list v(clk) $clock_pair v(pch_b) {0 0 10.7 0 10.8 1.8 16 1.8 16.1 0 20.4 0 20.5 1.8}]]
+test close-latest "LG rising 0.4 and 0.7 ns after two edges gives 0.7 ns, in either order" -body {
+    set early_late [make_table [list v(clk) $clock_pair v(lg) {0 0 10.4 0 10.5 1.8 16 1.8 16.1 0 20.7 0 20.8 1.8}]]
+    set late_early [make_table [list v(clk) $clock_pair v(lg) {0 0 10.7 0 10.8 1.8 16 1.8 16.1 0 20.4 0 20.5 1.8}]]
     list [format %.2f [slice::latch_close $early_late $two_reads 1.8]] [format %.2f [slice::latch_close $late_early $two_reads 1.8]]
 } -result {0.70 0.70}
 
-test close-never "a PCH_B that stays low fails" -body {
-    set table [make_table [list v(clk) $clock_pair v(pch_b) {0 0}]]
+test close-never "an LG that stays low fails" -body {
+    set table [make_table [list v(clk) $clock_pair v(lg) {0 0}]]
     slice::latch_close $table $one_read 1.8
-} -returnCodes error -match glob -result "PCH_B does not rise*"
+} -returnCodes error -match glob -result "LG does not rise*"

@@ -9,14 +9,15 @@ C {devices/ipin.sym} -200 0 0 0 {name=p_CLK lab=CLK}
 C {devices/ipin.sym} -200 30 0 0 {name=p_RE lab=RE}
 C {devices/ipin.sym} -200 60 0 0 {name=p_WE lab=WE}
 C {devices/opin.sym} -200 90 0 0 {name=p_PCH_B lab=PCH_B}
-C {devices/opin.sym} -200 120 0 0 {name=p_READ lab=READ}
-C {devices/opin.sym} -200 150 0 0 {name=p_RDEN lab=RDEN}
-C {devices/opin.sym} -200 180 0 0 {name=p_WREN lab=WREN}
-C {devices/opin.sym} -200 210 0 0 {name=p_WD lab=WD}
-C {devices/ipin.sym} -200 240 0 0 {name=p_SE_IN lab=SE_IN}
-C {devices/opin.sym} -200 270 0 0 {name=p_SE lab=SE}
-C {devices/iopin.sym} -200 300 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} -200 330 0 0 {name=p_VSS lab=VSS}
+C {devices/opin.sym} -200 120 0 0 {name=p_LG lab=LG}
+C {devices/opin.sym} -200 150 0 0 {name=p_READ lab=READ}
+C {devices/opin.sym} -200 180 0 0 {name=p_RDEN lab=RDEN}
+C {devices/opin.sym} -200 210 0 0 {name=p_WREN lab=WREN}
+C {devices/opin.sym} -200 240 0 0 {name=p_WD lab=WD}
+C {devices/ipin.sym} -200 270 0 0 {name=p_SE_IN lab=SE_IN}
+C {devices/opin.sym} -200 300 0 0 {name=p_SE lab=SE}
+C {devices/iopin.sym} -200 330 0 0 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -200 360 0 0 {name=p_VSS lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPCB
 L=0.15
 W=0.84
@@ -350,14 +351,14 @@ C {devices/lab_pin.sym} 380.0 850.0 0 1 {name=l_MPO1_S lab=PO0}
 C {devices/lab_pin.sym} 380.0 880.0 0 1 {name=l_MPO1_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=MNO0
 L=0.15
-W=0.84
+W=6.0
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad=1.74
+pd=12.58
+as=1.74
+ps=12.58
+nrd=0.04833 nrs=0.04833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -366,16 +367,17 @@ C {devices/lab_pin.sym} 740.0 850.0 0 1 {name=l_MNO0_D lab=PCHN}
 C {devices/lab_pin.sym} 700.0 880.0 0 0 {name=l_MNO0_G lab=CLK}
 C {devices/lab_pin.sym} 740.0 910.0 0 1 {name=l_MNO0_S lab=VSS}
 C {devices/lab_pin.sym} 740.0 880.0 0 1 {name=l_MNO0_B lab=VSS}
+T {wide: PCHN carries LG's edge at CLK rise} 700 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 880 0 0 {name=MNO1
 L=0.15
-W=0.84
+W=1.0
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -384,7 +386,44 @@ C {devices/lab_pin.sym} 1100.0 850.0 0 1 {name=l_MNO1_D lab=PCHN}
 C {devices/lab_pin.sym} 1060.0 880.0 0 0 {name=l_MNO1_G lab=K6}
 C {devices/lab_pin.sym} 1100.0 910.0 0 1 {name=l_MNO1_S lab=VSS}
 C {devices/lab_pin.sym} 1100.0 880.0 0 1 {name=l_MNO1_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1100 0 0 {name=MPB1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1100 0 0 {name=MPLG
+L=0.15
+W=20.0
+nf=1
+mult=1
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
+nrd=0.0145 nrs=0.0145
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20.0 1130.0 0 1 {name=l_MPLG_D lab=LG}
+C {devices/lab_pin.sym} -20.0 1100.0 0 0 {name=l_MPLG_G lab=PCHN}
+C {devices/lab_pin.sym} 20.0 1070.0 0 1 {name=l_MPLG_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 1100.0 0 1 {name=l_MPLG_B lab=VDD}
+T {hvt: off in standby; 22 latch gates and wire within 0.19 ns of CLK} -20 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1100 0 0 {name=MNLG
+L=0.15
+W=5.0
+nf=1
+mult=1
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd=0.058 nrs=0.058
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380.0 1070.0 0 1 {name=l_MNLG_D lab=LG}
+C {devices/lab_pin.sym} 340.0 1100.0 0 0 {name=l_MNLG_G lab=PCHN}
+C {devices/lab_pin.sym} 380.0 1130.0 0 1 {name=l_MNLG_S lab=VSS}
+C {devices/lab_pin.sym} 380.0 1100.0 0 1 {name=l_MNLG_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1100 0 0 {name=MPB1
 L=0.15
 W=2.0
 nf=1
@@ -398,11 +437,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 1130.0 0 1 {name=l_MPB1_D lab=PCH1}
-C {devices/lab_pin.sym} -20.0 1100.0 0 0 {name=l_MPB1_G lab=PCHN}
-C {devices/lab_pin.sym} 20.0 1070.0 0 1 {name=l_MPB1_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 1100.0 0 1 {name=l_MPB1_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1100 0 0 {name=MNB1
+C {devices/lab_pin.sym} 740.0 1130.0 0 1 {name=l_MPB1_D lab=PCH1}
+C {devices/lab_pin.sym} 700.0 1100.0 0 0 {name=l_MPB1_G lab=PCHN}
+C {devices/lab_pin.sym} 740.0 1070.0 0 1 {name=l_MPB1_S lab=VDD}
+C {devices/lab_pin.sym} 740.0 1100.0 0 1 {name=l_MPB1_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1100 0 0 {name=MNB1
 L=0.15
 W=1.0
 nf=1
@@ -416,11 +455,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 1070.0 0 1 {name=l_MNB1_D lab=PCH1}
-C {devices/lab_pin.sym} 340.0 1100.0 0 0 {name=l_MNB1_G lab=PCHN}
-C {devices/lab_pin.sym} 380.0 1130.0 0 1 {name=l_MNB1_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 1100.0 0 1 {name=l_MNB1_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1100 0 0 {name=MPB2
+C {devices/lab_pin.sym} 1100.0 1070.0 0 1 {name=l_MNB1_D lab=PCH1}
+C {devices/lab_pin.sym} 1060.0 1100.0 0 0 {name=l_MNB1_G lab=PCHN}
+C {devices/lab_pin.sym} 1100.0 1130.0 0 1 {name=l_MNB1_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 1100.0 0 1 {name=l_MNB1_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1320 0 0 {name=MPB2
 L=0.15
 W=4.0
 nf=1
@@ -434,11 +473,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 1130.0 0 1 {name=l_MPB2_D lab=PCH2}
-C {devices/lab_pin.sym} 700.0 1100.0 0 0 {name=l_MPB2_G lab=PCH1}
-C {devices/lab_pin.sym} 740.0 1070.0 0 1 {name=l_MPB2_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 1100.0 0 1 {name=l_MPB2_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1100 0 0 {name=MNB2
+C {devices/lab_pin.sym} 20.0 1350.0 0 1 {name=l_MPB2_D lab=PCH2}
+C {devices/lab_pin.sym} -20.0 1320.0 0 0 {name=l_MPB2_G lab=PCH1}
+C {devices/lab_pin.sym} 20.0 1290.0 0 1 {name=l_MPB2_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 1320.0 0 1 {name=l_MPB2_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1320 0 0 {name=MNB2
 L=0.15
 W=2.0
 nf=1
@@ -452,30 +491,30 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 1070.0 0 1 {name=l_MNB2_D lab=PCH2}
-C {devices/lab_pin.sym} 1060.0 1100.0 0 0 {name=l_MNB2_G lab=PCH1}
-C {devices/lab_pin.sym} 1100.0 1130.0 0 1 {name=l_MNB2_S lab=VSS}
-C {devices/lab_pin.sym} 1100.0 1100.0 0 1 {name=l_MNB2_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MPB3
+C {devices/lab_pin.sym} 380.0 1290.0 0 1 {name=l_MNB2_D lab=PCH2}
+C {devices/lab_pin.sym} 340.0 1320.0 0 0 {name=l_MNB2_G lab=PCH1}
+C {devices/lab_pin.sym} 380.0 1350.0 0 1 {name=l_MNB2_S lab=VSS}
+C {devices/lab_pin.sym} 380.0 1320.0 0 1 {name=l_MNB2_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1320 0 0 {name=MPB3
 L=0.15
-W=8.0
+W=10.0
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625 nrs=0.03625
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 1350.0 0 1 {name=l_MPB3_D lab=PCH_B}
-C {devices/lab_pin.sym} -20.0 1320.0 0 0 {name=l_MPB3_G lab=PCH2}
-C {devices/lab_pin.sym} 20.0 1290.0 0 1 {name=l_MPB3_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 1320.0 0 1 {name=l_MPB3_B lab=VDD}
-T {standard Vt: on in standby, rising edge is timing} -20 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1320 0 0 {name=MNB3
+C {devices/lab_pin.sym} 740.0 1350.0 0 1 {name=l_MPB3_D lab=PCH_B}
+C {devices/lab_pin.sym} 700.0 1320.0 0 0 {name=l_MPB3_G lab=PCH2}
+C {devices/lab_pin.sym} 740.0 1290.0 0 1 {name=l_MPB3_S lab=VDD}
+C {devices/lab_pin.sym} 740.0 1320.0 0 1 {name=l_MPB3_B lab=VDD}
+T {hvt: off in standby, since PCH_B is low} 700 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1320 0 0 {name=MNB3
 L=0.15
 W=4.0
 nf=1
@@ -489,11 +528,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 1290.0 0 1 {name=l_MNB3_D lab=PCH_B}
-C {devices/lab_pin.sym} 340.0 1320.0 0 0 {name=l_MNB3_G lab=PCH2}
-C {devices/lab_pin.sym} 380.0 1350.0 0 1 {name=l_MNB3_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 1320.0 0 1 {name=l_MNB3_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1320 0 0 {name=MPR0
+C {devices/lab_pin.sym} 1100.0 1290.0 0 1 {name=l_MNB3_D lab=PCH_B}
+C {devices/lab_pin.sym} 1060.0 1320.0 0 0 {name=l_MNB3_G lab=PCH2}
+C {devices/lab_pin.sym} 1100.0 1350.0 0 1 {name=l_MNB3_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 1320.0 0 1 {name=l_MNB3_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1540 0 0 {name=MPR0
 L=0.15
 W=0.84
 nf=1
@@ -507,11 +546,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 1350.0 0 1 {name=l_MPR0_D lab=READN}
-C {devices/lab_pin.sym} 700.0 1320.0 0 0 {name=l_MPR0_G lab=CLK}
-C {devices/lab_pin.sym} 740.0 1290.0 0 1 {name=l_MPR0_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 1320.0 0 1 {name=l_MPR0_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 1320 0 0 {name=MPR1
+C {devices/lab_pin.sym} 20.0 1570.0 0 1 {name=l_MPR0_D lab=READN}
+C {devices/lab_pin.sym} -20.0 1540.0 0 0 {name=l_MPR0_G lab=CLK}
+C {devices/lab_pin.sym} 20.0 1510.0 0 1 {name=l_MPR0_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 1540.0 0 1 {name=l_MPR0_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 1540 0 0 {name=MPR1
 L=0.15
 W=0.84
 nf=1
@@ -525,11 +564,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 1350.0 0 1 {name=l_MPR1_D lab=READN}
-C {devices/lab_pin.sym} 1060.0 1320.0 0 0 {name=l_MPR1_G lab=RE}
-C {devices/lab_pin.sym} 1100.0 1290.0 0 1 {name=l_MPR1_S lab=VDD}
-C {devices/lab_pin.sym} 1100.0 1320.0 0 1 {name=l_MPR1_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1540 0 0 {name=MPR2
+C {devices/lab_pin.sym} 380.0 1570.0 0 1 {name=l_MPR1_D lab=READN}
+C {devices/lab_pin.sym} 340.0 1540.0 0 0 {name=l_MPR1_G lab=RE}
+C {devices/lab_pin.sym} 380.0 1510.0 0 1 {name=l_MPR1_S lab=VDD}
+C {devices/lab_pin.sym} 380.0 1540.0 0 1 {name=l_MPR1_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1540 0 0 {name=MPR2
 L=0.15
 W=0.84
 nf=1
@@ -543,11 +582,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 1570.0 0 1 {name=l_MPR2_D lab=READN}
-C {devices/lab_pin.sym} -20.0 1540.0 0 0 {name=l_MPR2_G lab=WEB}
-C {devices/lab_pin.sym} 20.0 1510.0 0 1 {name=l_MPR2_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 1540.0 0 1 {name=l_MPR2_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=MNR2
+C {devices/lab_pin.sym} 740.0 1570.0 0 1 {name=l_MPR2_D lab=READN}
+C {devices/lab_pin.sym} 700.0 1540.0 0 0 {name=l_MPR2_G lab=WEB}
+C {devices/lab_pin.sym} 740.0 1510.0 0 1 {name=l_MPR2_S lab=VDD}
+C {devices/lab_pin.sym} 740.0 1540.0 0 1 {name=l_MPR2_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1540 0 0 {name=MNR2
 L=0.15
 W=1.0
 nf=1
@@ -561,12 +600,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 1510.0 0 1 {name=l_MNR2_D lab=READN}
-C {devices/lab_pin.sym} 340.0 1540.0 0 0 {name=l_MNR2_G lab=CLK}
-C {devices/lab_pin.sym} 380.0 1570.0 0 1 {name=l_MNR2_S lab=NR1}
-C {devices/lab_pin.sym} 380.0 1540.0 0 1 {name=l_MNR2_B lab=VSS}
-T {CLK nearest the output, the late input} 340 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=MNR1
+C {devices/lab_pin.sym} 1100.0 1510.0 0 1 {name=l_MNR2_D lab=READN}
+C {devices/lab_pin.sym} 1060.0 1540.0 0 0 {name=l_MNR2_G lab=CLK}
+C {devices/lab_pin.sym} 1100.0 1570.0 0 1 {name=l_MNR2_S lab=NR1}
+C {devices/lab_pin.sym} 1100.0 1540.0 0 1 {name=l_MNR2_B lab=VSS}
+T {CLK nearest the output, the late input} 1060 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MNR1
 L=0.15
 W=1.0
 nf=1
@@ -580,11 +619,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 1510.0 0 1 {name=l_MNR1_D lab=NR1}
-C {devices/lab_pin.sym} 700.0 1540.0 0 0 {name=l_MNR1_G lab=RE}
-C {devices/lab_pin.sym} 740.0 1570.0 0 1 {name=l_MNR1_S lab=NR2}
-C {devices/lab_pin.sym} 740.0 1540.0 0 1 {name=l_MNR1_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1540 0 0 {name=MNR0
+C {devices/lab_pin.sym} 20.0 1730.0 0 1 {name=l_MNR1_D lab=NR1}
+C {devices/lab_pin.sym} -20.0 1760.0 0 0 {name=l_MNR1_G lab=RE}
+C {devices/lab_pin.sym} 20.0 1790.0 0 1 {name=l_MNR1_S lab=NR2}
+C {devices/lab_pin.sym} 20.0 1760.0 0 1 {name=l_MNR1_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1760 0 0 {name=MNR0
 L=0.15
 W=1.0
 nf=1
@@ -598,11 +637,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 1510.0 0 1 {name=l_MNR0_D lab=NR2}
-C {devices/lab_pin.sym} 1060.0 1540.0 0 0 {name=l_MNR0_G lab=WEB}
-C {devices/lab_pin.sym} 1100.0 1570.0 0 1 {name=l_MNR0_S lab=VSS}
-C {devices/lab_pin.sym} 1100.0 1540.0 0 1 {name=l_MNR0_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1760 0 0 {name=MPRD
+C {devices/lab_pin.sym} 380.0 1730.0 0 1 {name=l_MNR0_D lab=NR2}
+C {devices/lab_pin.sym} 340.0 1760.0 0 0 {name=l_MNR0_G lab=WEB}
+C {devices/lab_pin.sym} 380.0 1790.0 0 1 {name=l_MNR0_S lab=VSS}
+C {devices/lab_pin.sym} 380.0 1760.0 0 1 {name=l_MNR0_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1760 0 0 {name=MPRD
 L=0.15
 W=1.68
 nf=1
@@ -616,11 +655,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 1790.0 0 1 {name=l_MPRD_D lab=READ}
-C {devices/lab_pin.sym} -20.0 1760.0 0 0 {name=l_MPRD_G lab=READN}
-C {devices/lab_pin.sym} 20.0 1730.0 0 1 {name=l_MPRD_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 1760.0 0 1 {name=l_MPRD_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1760 0 0 {name=MNRD
+C {devices/lab_pin.sym} 740.0 1790.0 0 1 {name=l_MPRD_D lab=READ}
+C {devices/lab_pin.sym} 700.0 1760.0 0 0 {name=l_MPRD_G lab=READN}
+C {devices/lab_pin.sym} 740.0 1730.0 0 1 {name=l_MPRD_S lab=VDD}
+C {devices/lab_pin.sym} 740.0 1760.0 0 1 {name=l_MPRD_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1760 0 0 {name=MNRD
 L=0.15
 W=0.84
 nf=1
@@ -634,29 +673,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 1730.0 0 1 {name=l_MNRD_D lab=READ}
-C {devices/lab_pin.sym} 340.0 1760.0 0 0 {name=l_MNRD_G lab=READN}
-C {devices/lab_pin.sym} 380.0 1790.0 0 1 {name=l_MNRD_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 1760.0 0 1 {name=l_MNRD_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1760 0 0 {name=MPL0
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740.0 1790.0 0 1 {name=l_MPL0_D lab=LM}
-C {devices/lab_pin.sym} 700.0 1760.0 0 0 {name=l_MPL0_G lab=CLKB}
-C {devices/lab_pin.sym} 740.0 1730.0 0 1 {name=l_MPL0_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 1760.0 0 1 {name=l_MPL0_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 1760 0 0 {name=MPL1
+C {devices/lab_pin.sym} 1100.0 1730.0 0 1 {name=l_MNRD_D lab=READ}
+C {devices/lab_pin.sym} 1060.0 1760.0 0 0 {name=l_MNRD_G lab=READN}
+C {devices/lab_pin.sym} 1100.0 1790.0 0 1 {name=l_MNRD_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 1760.0 0 1 {name=l_MNRD_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1980 0 0 {name=MPL0
 L=0.15
 W=0.84
 nf=1
@@ -670,47 +691,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 1790.0 0 1 {name=l_MPL1_D lab=LATCHED}
-C {devices/lab_pin.sym} 1060.0 1760.0 0 0 {name=l_MPL1_G lab=LATCHEDB}
-C {devices/lab_pin.sym} 1100.0 1730.0 0 1 {name=l_MPL1_S lab=LM}
-C {devices/lab_pin.sym} 1100.0 1760.0 0 1 {name=l_MPL1_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MNL0
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20.0 1950.0 0 1 {name=l_MNL0_D lab=LATCHED}
-C {devices/lab_pin.sym} -20.0 1980.0 0 0 {name=l_MNL0_G lab=CLKB}
-C {devices/lab_pin.sym} 20.0 2010.0 0 1 {name=l_MNL0_S lab=VSS}
-C {devices/lab_pin.sym} 20.0 1980.0 0 1 {name=l_MNL0_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1980 0 0 {name=MNL1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380.0 1950.0 0 1 {name=l_MNL1_D lab=LATCHED}
-C {devices/lab_pin.sym} 340.0 1980.0 0 0 {name=l_MNL1_G lab=LATCHEDB}
-C {devices/lab_pin.sym} 380.0 2010.0 0 1 {name=l_MNL1_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 1980.0 0 1 {name=l_MNL1_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1980 0 0 {name=MPL2
+C {devices/lab_pin.sym} 20.0 2010.0 0 1 {name=l_MPL0_D lab=LM}
+C {devices/lab_pin.sym} -20.0 1980.0 0 0 {name=l_MPL0_G lab=CLKB}
+C {devices/lab_pin.sym} 20.0 1950.0 0 1 {name=l_MPL0_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 1980.0 0 1 {name=l_MPL0_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 1980 0 0 {name=MPL1
 L=0.15
 W=0.84
 nf=1
@@ -724,11 +709,47 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 2010.0 0 1 {name=l_MPL2_D lab=LN}
-C {devices/lab_pin.sym} 700.0 1980.0 0 0 {name=l_MPL2_G lab=SE_IN}
-C {devices/lab_pin.sym} 740.0 1950.0 0 1 {name=l_MPL2_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 1980.0 0 1 {name=l_MPL2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 1980 0 0 {name=MPL3
+C {devices/lab_pin.sym} 380.0 2010.0 0 1 {name=l_MPL1_D lab=LATCHED}
+C {devices/lab_pin.sym} 340.0 1980.0 0 0 {name=l_MPL1_G lab=LATCHEDB}
+C {devices/lab_pin.sym} 380.0 1950.0 0 1 {name=l_MPL1_S lab=LM}
+C {devices/lab_pin.sym} 380.0 1980.0 0 1 {name=l_MPL1_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1980 0 0 {name=MNL0
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740.0 1950.0 0 1 {name=l_MNL0_D lab=LATCHED}
+C {devices/lab_pin.sym} 700.0 1980.0 0 0 {name=l_MNL0_G lab=CLKB}
+C {devices/lab_pin.sym} 740.0 2010.0 0 1 {name=l_MNL0_S lab=VSS}
+C {devices/lab_pin.sym} 740.0 1980.0 0 1 {name=l_MNL0_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1980 0 0 {name=MNL1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100.0 1950.0 0 1 {name=l_MNL1_D lab=LATCHED}
+C {devices/lab_pin.sym} 1060.0 1980.0 0 0 {name=l_MNL1_G lab=LATCHEDB}
+C {devices/lab_pin.sym} 1100.0 2010.0 0 1 {name=l_MNL1_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 1980.0 0 1 {name=l_MNL1_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2200 0 0 {name=MPL2
 L=0.15
 W=0.84
 nf=1
@@ -742,11 +763,29 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 2010.0 0 1 {name=l_MPL3_D lab=LATCHEDB}
-C {devices/lab_pin.sym} 1060.0 1980.0 0 0 {name=l_MPL3_G lab=LATCHED}
-C {devices/lab_pin.sym} 1100.0 1950.0 0 1 {name=l_MPL3_S lab=LN}
-C {devices/lab_pin.sym} 1100.0 1980.0 0 1 {name=l_MPL3_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MNL2
+C {devices/lab_pin.sym} 20.0 2230.0 0 1 {name=l_MPL2_D lab=LN}
+C {devices/lab_pin.sym} -20.0 2200.0 0 0 {name=l_MPL2_G lab=SE_IN}
+C {devices/lab_pin.sym} 20.0 2170.0 0 1 {name=l_MPL2_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 2200.0 0 1 {name=l_MPL2_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 2200 0 0 {name=MPL3
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380.0 2230.0 0 1 {name=l_MPL3_D lab=LATCHEDB}
+C {devices/lab_pin.sym} 340.0 2200.0 0 0 {name=l_MPL3_G lab=LATCHED}
+C {devices/lab_pin.sym} 380.0 2170.0 0 1 {name=l_MPL3_S lab=LN}
+C {devices/lab_pin.sym} 380.0 2200.0 0 1 {name=l_MPL3_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=MNL2
 L=0.15
 W=0.42
 nf=1
@@ -760,11 +799,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 2170.0 0 1 {name=l_MNL2_D lab=LATCHEDB}
-C {devices/lab_pin.sym} -20.0 2200.0 0 0 {name=l_MNL2_G lab=SE_IN}
-C {devices/lab_pin.sym} 20.0 2230.0 0 1 {name=l_MNL2_S lab=VSS}
-C {devices/lab_pin.sym} 20.0 2200.0 0 1 {name=l_MNL2_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2200 0 0 {name=MNL3
+C {devices/lab_pin.sym} 740.0 2170.0 0 1 {name=l_MNL2_D lab=LATCHEDB}
+C {devices/lab_pin.sym} 700.0 2200.0 0 0 {name=l_MNL2_G lab=SE_IN}
+C {devices/lab_pin.sym} 740.0 2230.0 0 1 {name=l_MNL2_S lab=VSS}
+C {devices/lab_pin.sym} 740.0 2200.0 0 1 {name=l_MNL2_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2200 0 0 {name=MNL3
 L=0.15
 W=0.42
 nf=1
@@ -778,11 +817,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 2170.0 0 1 {name=l_MNL3_D lab=LATCHEDB}
-C {devices/lab_pin.sym} 340.0 2200.0 0 0 {name=l_MNL3_G lab=LATCHED}
-C {devices/lab_pin.sym} 380.0 2230.0 0 1 {name=l_MNL3_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 2200.0 0 1 {name=l_MNL3_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2200 0 0 {name=MPE0
+C {devices/lab_pin.sym} 1100.0 2170.0 0 1 {name=l_MNL3_D lab=LATCHEDB}
+C {devices/lab_pin.sym} 1060.0 2200.0 0 0 {name=l_MNL3_G lab=LATCHED}
+C {devices/lab_pin.sym} 1100.0 2230.0 0 1 {name=l_MNL3_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 2200.0 0 1 {name=l_MNL3_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2420 0 0 {name=MPE0
 L=0.15
 W=1.0
 nf=1
@@ -796,12 +835,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 2230.0 0 1 {name=l_MPE0_D lab=RDENN}
-C {devices/lab_pin.sym} 700.0 2200.0 0 0 {name=l_MPE0_G lab=READ}
-C {devices/lab_pin.sym} 740.0 2170.0 0 1 {name=l_MPE0_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 2200.0 0 1 {name=l_MPE0_B lab=VDD}
-T {standard Vt: high in standby, so it never leaks} 700 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2200 0 0 {name=MPE1
+C {devices/lab_pin.sym} 20.0 2450.0 0 1 {name=l_MPE0_D lab=RDENN}
+C {devices/lab_pin.sym} -20.0 2420.0 0 0 {name=l_MPE0_G lab=READ}
+C {devices/lab_pin.sym} 20.0 2390.0 0 1 {name=l_MPE0_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 2420.0 0 1 {name=l_MPE0_B lab=VDD}
+T {standard Vt: high in standby, so it never leaks} -20 2470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2420 0 0 {name=MPE1
 L=0.15
 W=1.0
 nf=1
@@ -815,11 +854,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 2230.0 0 1 {name=l_MPE1_D lab=RDENN}
-C {devices/lab_pin.sym} 1060.0 2200.0 0 0 {name=l_MPE1_G lab=LATCHEDB}
-C {devices/lab_pin.sym} 1100.0 2170.0 0 1 {name=l_MPE1_S lab=VDD}
-C {devices/lab_pin.sym} 1100.0 2200.0 0 1 {name=l_MPE1_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=MNE0
+C {devices/lab_pin.sym} 380.0 2450.0 0 1 {name=l_MPE1_D lab=RDENN}
+C {devices/lab_pin.sym} 340.0 2420.0 0 0 {name=l_MPE1_G lab=LATCHEDB}
+C {devices/lab_pin.sym} 380.0 2390.0 0 1 {name=l_MPE1_S lab=VDD}
+C {devices/lab_pin.sym} 380.0 2420.0 0 1 {name=l_MPE1_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2420 0 0 {name=MNE0
 L=0.15
 W=1.0
 nf=1
@@ -833,11 +872,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 2390.0 0 1 {name=l_MNE0_D lab=RDENN}
-C {devices/lab_pin.sym} -20.0 2420.0 0 0 {name=l_MNE0_G lab=READ}
-C {devices/lab_pin.sym} 20.0 2450.0 0 1 {name=l_MNE0_S lab=NE}
-C {devices/lab_pin.sym} 20.0 2420.0 0 1 {name=l_MNE0_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2420 0 0 {name=MNE1
+C {devices/lab_pin.sym} 740.0 2390.0 0 1 {name=l_MNE0_D lab=RDENN}
+C {devices/lab_pin.sym} 700.0 2420.0 0 0 {name=l_MNE0_G lab=READ}
+C {devices/lab_pin.sym} 740.0 2450.0 0 1 {name=l_MNE0_S lab=NE}
+C {devices/lab_pin.sym} 740.0 2420.0 0 1 {name=l_MNE0_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2420 0 0 {name=MNE1
 L=0.15
 W=1.0
 nf=1
@@ -851,11 +890,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 2390.0 0 1 {name=l_MNE1_D lab=NE}
-C {devices/lab_pin.sym} 340.0 2420.0 0 0 {name=l_MNE1_G lab=LATCHEDB}
-C {devices/lab_pin.sym} 380.0 2450.0 0 1 {name=l_MNE1_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 2420.0 0 1 {name=l_MNE1_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 2420 0 0 {name=MPEO
+C {devices/lab_pin.sym} 1100.0 2390.0 0 1 {name=l_MNE1_D lab=NE}
+C {devices/lab_pin.sym} 1060.0 2420.0 0 0 {name=l_MNE1_G lab=LATCHEDB}
+C {devices/lab_pin.sym} 1100.0 2450.0 0 1 {name=l_MNE1_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 2420.0 0 1 {name=l_MNE1_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2640 0 0 {name=MPEO
 L=0.15
 W=3.0
 nf=1
@@ -869,11 +908,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 2450.0 0 1 {name=l_MPEO_D lab=RDEN}
-C {devices/lab_pin.sym} 700.0 2420.0 0 0 {name=l_MPEO_G lab=RDENN}
-C {devices/lab_pin.sym} 740.0 2390.0 0 1 {name=l_MPEO_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 2420.0 0 1 {name=l_MPEO_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2420 0 0 {name=MNEO
+C {devices/lab_pin.sym} 20.0 2670.0 0 1 {name=l_MPEO_D lab=RDEN}
+C {devices/lab_pin.sym} -20.0 2640.0 0 0 {name=l_MPEO_G lab=RDENN}
+C {devices/lab_pin.sym} 20.0 2610.0 0 1 {name=l_MPEO_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 2640.0 0 1 {name=l_MPEO_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2640 0 0 {name=MNEO
 L=0.15
 W=1.5
 nf=1
@@ -887,11 +926,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 2390.0 0 1 {name=l_MNEO_D lab=RDEN}
-C {devices/lab_pin.sym} 1060.0 2420.0 0 0 {name=l_MNEO_G lab=RDENN}
-C {devices/lab_pin.sym} 1100.0 2450.0 0 1 {name=l_MNEO_S lab=VSS}
-C {devices/lab_pin.sym} 1100.0 2420.0 0 1 {name=l_MNEO_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2640 0 0 {name=MPW0
+C {devices/lab_pin.sym} 380.0 2610.0 0 1 {name=l_MNEO_D lab=RDEN}
+C {devices/lab_pin.sym} 340.0 2640.0 0 0 {name=l_MNEO_G lab=RDENN}
+C {devices/lab_pin.sym} 380.0 2670.0 0 1 {name=l_MNEO_S lab=VSS}
+C {devices/lab_pin.sym} 380.0 2640.0 0 1 {name=l_MNEO_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 2640 0 0 {name=MPW0
 L=0.15
 W=0.84
 nf=1
@@ -905,11 +944,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 2670.0 0 1 {name=l_MPW0_D lab=WRENN}
-C {devices/lab_pin.sym} -20.0 2640.0 0 0 {name=l_MPW0_G lab=CLK}
-C {devices/lab_pin.sym} 20.0 2610.0 0 1 {name=l_MPW0_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 2640.0 0 1 {name=l_MPW0_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 2640 0 0 {name=MPW1
+C {devices/lab_pin.sym} 740.0 2670.0 0 1 {name=l_MPW0_D lab=WRENN}
+C {devices/lab_pin.sym} 700.0 2640.0 0 0 {name=l_MPW0_G lab=CLK}
+C {devices/lab_pin.sym} 740.0 2610.0 0 1 {name=l_MPW0_S lab=VDD}
+C {devices/lab_pin.sym} 740.0 2640.0 0 1 {name=l_MPW0_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 2640 0 0 {name=MPW1
 L=0.15
 W=0.84
 nf=1
@@ -923,11 +962,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 2670.0 0 1 {name=l_MPW1_D lab=WRENN}
-C {devices/lab_pin.sym} 340.0 2640.0 0 0 {name=l_MPW1_G lab=WE}
-C {devices/lab_pin.sym} 380.0 2610.0 0 1 {name=l_MPW1_S lab=VDD}
-C {devices/lab_pin.sym} 380.0 2640.0 0 1 {name=l_MPW1_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2640 0 0 {name=MNW0
+C {devices/lab_pin.sym} 1100.0 2670.0 0 1 {name=l_MPW1_D lab=WRENN}
+C {devices/lab_pin.sym} 1060.0 2640.0 0 0 {name=l_MPW1_G lab=WE}
+C {devices/lab_pin.sym} 1100.0 2610.0 0 1 {name=l_MPW1_S lab=VDD}
+C {devices/lab_pin.sym} 1100.0 2640.0 0 1 {name=l_MPW1_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MNW0
 L=0.15
 W=1.0
 nf=1
@@ -941,11 +980,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 2610.0 0 1 {name=l_MNW0_D lab=WRENN}
-C {devices/lab_pin.sym} 700.0 2640.0 0 0 {name=l_MNW0_G lab=CLK}
-C {devices/lab_pin.sym} 740.0 2670.0 0 1 {name=l_MNW0_S lab=NW}
-C {devices/lab_pin.sym} 740.0 2640.0 0 1 {name=l_MNW0_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2640 0 0 {name=MNW1
+C {devices/lab_pin.sym} 20.0 2830.0 0 1 {name=l_MNW0_D lab=WRENN}
+C {devices/lab_pin.sym} -20.0 2860.0 0 0 {name=l_MNW0_G lab=CLK}
+C {devices/lab_pin.sym} 20.0 2890.0 0 1 {name=l_MNW0_S lab=NW}
+C {devices/lab_pin.sym} 20.0 2860.0 0 1 {name=l_MNW0_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2860 0 0 {name=MNW1
 L=0.15
 W=1.0
 nf=1
@@ -959,11 +998,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 2610.0 0 1 {name=l_MNW1_D lab=NW}
-C {devices/lab_pin.sym} 1060.0 2640.0 0 0 {name=l_MNW1_G lab=WE}
-C {devices/lab_pin.sym} 1100.0 2670.0 0 1 {name=l_MNW1_S lab=VSS}
-C {devices/lab_pin.sym} 1100.0 2640.0 0 1 {name=l_MNW1_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2860 0 0 {name=MPWO
+C {devices/lab_pin.sym} 380.0 2830.0 0 1 {name=l_MNW1_D lab=NW}
+C {devices/lab_pin.sym} 340.0 2860.0 0 0 {name=l_MNW1_G lab=WE}
+C {devices/lab_pin.sym} 380.0 2890.0 0 1 {name=l_MNW1_S lab=VSS}
+C {devices/lab_pin.sym} 380.0 2860.0 0 1 {name=l_MNW1_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 2860 0 0 {name=MPWO
 L=0.15
 W=3.0
 nf=1
@@ -977,11 +1016,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 2890.0 0 1 {name=l_MPWO_D lab=WREN}
-C {devices/lab_pin.sym} -20.0 2860.0 0 0 {name=l_MPWO_G lab=WRENN}
-C {devices/lab_pin.sym} 20.0 2830.0 0 1 {name=l_MPWO_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 2860.0 0 1 {name=l_MPWO_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2860 0 0 {name=MNWO
+C {devices/lab_pin.sym} 740.0 2890.0 0 1 {name=l_MPWO_D lab=WREN}
+C {devices/lab_pin.sym} 700.0 2860.0 0 0 {name=l_MPWO_G lab=WRENN}
+C {devices/lab_pin.sym} 740.0 2830.0 0 1 {name=l_MPWO_S lab=VDD}
+C {devices/lab_pin.sym} 740.0 2860.0 0 1 {name=l_MPWO_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2860 0 0 {name=MNWO
 L=0.15
 W=1.5
 nf=1
@@ -995,11 +1034,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 2830.0 0 1 {name=l_MNWO_D lab=WREN}
-C {devices/lab_pin.sym} 340.0 2860.0 0 0 {name=l_MNWO_G lab=WRENN}
-C {devices/lab_pin.sym} 380.0 2890.0 0 1 {name=l_MNWO_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 2860.0 0 1 {name=l_MNWO_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 2860 0 0 {name=MPD0
+C {devices/lab_pin.sym} 1100.0 2830.0 0 1 {name=l_MNWO_D lab=WREN}
+C {devices/lab_pin.sym} 1060.0 2860.0 0 0 {name=l_MNWO_G lab=WRENN}
+C {devices/lab_pin.sym} 1100.0 2890.0 0 1 {name=l_MNWO_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 2860.0 0 1 {name=l_MNWO_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3080 0 0 {name=MPD0
 L=0.15
 W=1.0
 nf=1
@@ -1013,11 +1052,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 2890.0 0 1 {name=l_MPD0_D lab=WDN}
-C {devices/lab_pin.sym} 700.0 2860.0 0 0 {name=l_MPD0_G lab=CLK}
-C {devices/lab_pin.sym} 740.0 2830.0 0 1 {name=l_MPD0_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 2860.0 0 1 {name=l_MPD0_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 2860 0 0 {name=MPD1
+C {devices/lab_pin.sym} 20.0 3110.0 0 1 {name=l_MPD0_D lab=WDN}
+C {devices/lab_pin.sym} -20.0 3080.0 0 0 {name=l_MPD0_G lab=CLK}
+C {devices/lab_pin.sym} 20.0 3050.0 0 1 {name=l_MPD0_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 3080.0 0 1 {name=l_MPD0_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 3080 0 0 {name=MPD1
 L=0.15
 W=1.0
 nf=1
@@ -1031,11 +1070,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 2890.0 0 1 {name=l_MPD1_D lab=WDN}
-C {devices/lab_pin.sym} 1060.0 2860.0 0 0 {name=l_MPD1_G lab=WE}
-C {devices/lab_pin.sym} 1100.0 2830.0 0 1 {name=l_MPD1_S lab=VDD}
-C {devices/lab_pin.sym} 1100.0 2860.0 0 1 {name=l_MPD1_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3080 0 0 {name=MND0
+C {devices/lab_pin.sym} 380.0 3110.0 0 1 {name=l_MPD1_D lab=WDN}
+C {devices/lab_pin.sym} 340.0 3080.0 0 0 {name=l_MPD1_G lab=WE}
+C {devices/lab_pin.sym} 380.0 3050.0 0 1 {name=l_MPD1_S lab=VDD}
+C {devices/lab_pin.sym} 380.0 3080.0 0 1 {name=l_MPD1_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 3080 0 0 {name=MND0
 L=0.15
 W=1.5
 nf=1
@@ -1049,11 +1088,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 3050.0 0 1 {name=l_MND0_D lab=WDN}
-C {devices/lab_pin.sym} -20.0 3080.0 0 0 {name=l_MND0_G lab=CLK}
-C {devices/lab_pin.sym} 20.0 3110.0 0 1 {name=l_MND0_S lab=ND}
-C {devices/lab_pin.sym} 20.0 3080.0 0 1 {name=l_MND0_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 3080 0 0 {name=MND1
+C {devices/lab_pin.sym} 740.0 3050.0 0 1 {name=l_MND0_D lab=WDN}
+C {devices/lab_pin.sym} 700.0 3080.0 0 0 {name=l_MND0_G lab=CLK}
+C {devices/lab_pin.sym} 740.0 3110.0 0 1 {name=l_MND0_S lab=ND}
+C {devices/lab_pin.sym} 740.0 3080.0 0 1 {name=l_MND0_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 3080 0 0 {name=MND1
 L=0.15
 W=1.5
 nf=1
@@ -1067,11 +1106,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 3050.0 0 1 {name=l_MND1_D lab=ND}
-C {devices/lab_pin.sym} 340.0 3080.0 0 0 {name=l_MND1_G lab=WE}
-C {devices/lab_pin.sym} 380.0 3110.0 0 1 {name=l_MND1_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 3080.0 0 1 {name=l_MND1_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 3080 0 0 {name=MPDO
+C {devices/lab_pin.sym} 1100.0 3050.0 0 1 {name=l_MND1_D lab=ND}
+C {devices/lab_pin.sym} 1060.0 3080.0 0 0 {name=l_MND1_G lab=WE}
+C {devices/lab_pin.sym} 1100.0 3110.0 0 1 {name=l_MND1_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 3080.0 0 1 {name=l_MND1_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3300 0 0 {name=MPDO
 L=0.15
 W=5.0
 nf=1
@@ -1085,12 +1124,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 3110.0 0 1 {name=l_MPDO_D lab=WD}
-C {devices/lab_pin.sym} 700.0 3080.0 0 0 {name=l_MPDO_G lab=WDN}
-C {devices/lab_pin.sym} 740.0 3050.0 0 1 {name=l_MPDO_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 3080.0 0 1 {name=l_MPDO_B lab=VDD}
-T {hvt: off in standby} 700 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 3080 0 0 {name=MNDO
+C {devices/lab_pin.sym} 20.0 3330.0 0 1 {name=l_MPDO_D lab=WD}
+C {devices/lab_pin.sym} -20.0 3300.0 0 0 {name=l_MPDO_G lab=WDN}
+C {devices/lab_pin.sym} 20.0 3270.0 0 1 {name=l_MPDO_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 3300.0 0 1 {name=l_MPDO_B lab=VDD}
+T {hvt: off in standby} -20 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 3300 0 0 {name=MNDO
 L=0.15
 W=2.5
 nf=1
@@ -1104,11 +1143,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 3050.0 0 1 {name=l_MNDO_D lab=WD}
-C {devices/lab_pin.sym} 1060.0 3080.0 0 0 {name=l_MNDO_G lab=WDN}
-C {devices/lab_pin.sym} 1100.0 3110.0 0 1 {name=l_MNDO_S lab=VSS}
-C {devices/lab_pin.sym} 1100.0 3080.0 0 1 {name=l_MNDO_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3300 0 0 {name=MPS1
+C {devices/lab_pin.sym} 380.0 3270.0 0 1 {name=l_MNDO_D lab=WD}
+C {devices/lab_pin.sym} 340.0 3300.0 0 0 {name=l_MNDO_G lab=WDN}
+C {devices/lab_pin.sym} 380.0 3330.0 0 1 {name=l_MNDO_S lab=VSS}
+C {devices/lab_pin.sym} 380.0 3300.0 0 1 {name=l_MNDO_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 3300 0 0 {name=MPS1
 L=0.15
 W=1.68
 nf=1
@@ -1122,11 +1161,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 3330.0 0 1 {name=l_MPS1_D lab=SEB}
-C {devices/lab_pin.sym} -20.0 3300.0 0 0 {name=l_MPS1_G lab=SE_IN}
-C {devices/lab_pin.sym} 20.0 3270.0 0 1 {name=l_MPS1_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 3300.0 0 1 {name=l_MPS1_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 3300 0 0 {name=MNS1
+C {devices/lab_pin.sym} 740.0 3330.0 0 1 {name=l_MPS1_D lab=SEB}
+C {devices/lab_pin.sym} 700.0 3300.0 0 0 {name=l_MPS1_G lab=SE_IN}
+C {devices/lab_pin.sym} 740.0 3270.0 0 1 {name=l_MPS1_S lab=VDD}
+C {devices/lab_pin.sym} 740.0 3300.0 0 1 {name=l_MPS1_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 3300 0 0 {name=MNS1
 L=0.15
 W=0.84
 nf=1
@@ -1140,11 +1179,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 3270.0 0 1 {name=l_MNS1_D lab=SEB}
-C {devices/lab_pin.sym} 340.0 3300.0 0 0 {name=l_MNS1_G lab=SE_IN}
-C {devices/lab_pin.sym} 380.0 3330.0 0 1 {name=l_MNS1_S lab=VSS}
-C {devices/lab_pin.sym} 380.0 3300.0 0 1 {name=l_MNS1_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 3300 0 0 {name=MPS2
+C {devices/lab_pin.sym} 1100.0 3270.0 0 1 {name=l_MNS1_D lab=SEB}
+C {devices/lab_pin.sym} 1060.0 3300.0 0 0 {name=l_MNS1_G lab=SE_IN}
+C {devices/lab_pin.sym} 1100.0 3330.0 0 1 {name=l_MNS1_S lab=VSS}
+C {devices/lab_pin.sym} 1100.0 3300.0 0 1 {name=l_MNS1_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3520 0 0 {name=MPS2
 L=0.15
 W=5.0
 nf=1
@@ -1158,12 +1197,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 3330.0 0 1 {name=l_MPS2_D lab=SE}
-C {devices/lab_pin.sym} 700.0 3300.0 0 0 {name=l_MPS2_G lab=SEB}
-C {devices/lab_pin.sym} 740.0 3270.0 0 1 {name=l_MPS2_S lab=VDD}
-C {devices/lab_pin.sym} 740.0 3300.0 0 1 {name=l_MPS2_B lab=VDD}
-T {hvt: off in standby} 700 3350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 3300 0 0 {name=MNS2
+C {devices/lab_pin.sym} 20.0 3550.0 0 1 {name=l_MPS2_D lab=SE}
+C {devices/lab_pin.sym} -20.0 3520.0 0 0 {name=l_MPS2_G lab=SEB}
+C {devices/lab_pin.sym} 20.0 3490.0 0 1 {name=l_MPS2_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 3520.0 0 1 {name=l_MPS2_B lab=VDD}
+T {hvt: off in standby} -20 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 3520 0 0 {name=MNS2
 L=0.15
 W=2.5
 nf=1
@@ -1177,7 +1216,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 3270.0 0 1 {name=l_MNS2_D lab=SE}
-C {devices/lab_pin.sym} 1060.0 3300.0 0 0 {name=l_MNS2_G lab=SEB}
-C {devices/lab_pin.sym} 1100.0 3330.0 0 1 {name=l_MNS2_S lab=VSS}
-C {devices/lab_pin.sym} 1100.0 3300.0 0 1 {name=l_MNS2_B lab=VSS}
+C {devices/lab_pin.sym} 380.0 3490.0 0 1 {name=l_MNS2_D lab=SE}
+C {devices/lab_pin.sym} 340.0 3520.0 0 0 {name=l_MNS2_G lab=SEB}
+C {devices/lab_pin.sym} 380.0 3550.0 0 1 {name=l_MNS2_S lab=VSS}
+C {devices/lab_pin.sym} 380.0 3520.0 0 1 {name=l_MNS2_B lab=VSS}

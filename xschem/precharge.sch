@@ -4,121 +4,137 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/mksch.tcl from xschem/src/precharge.tcl} -200 -80 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -200 0 0 0 {name=p_PCH_B lab=PCH_B}
-C {devices/iopin.sym} -200 30 0 0 {name=p_WBL lab=WBL}
-C {devices/iopin.sym} -200 60 0 0 {name=p_WBLB lab=WBLB}
-C {devices/iopin.sym} -200 90 0 0 {name=p_RBL lab=RBL}
-C {devices/iopin.sym} -200 120 0 0 {name=p_RBLB lab=RBLB}
-C {devices/iopin.sym} -200 150 0 0 {name=p_VDD lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MRP0
-L=0.15
+T {READ PAIR} 380 -265 0 0 0.3 0.3 {}
+T {WRITE PAIR} 1280 -265 0 0 0.3 0.3 {}
+T {hvt: same reason as MRP0} 235 -160 0 0 0.2 0.2 {}
+T {hvt: off for a stopped
+high clock, so it must not
+lift the low read line} 770 -235 0 0 0.2 0.2 {}
+T {half size: equalizes,
+the pull-ups charge} 400 0 0 0 0.2 0.2 {}
+T {same as MWP0} 1135 -160 0 0 0.2 0.2 {}
+T {full-swing recovery
+within the 3 ns
+low phase} 1670 -235 0 0 0.2 0.2 {}
+T {half size: equalizes,
+the pull-ups charge} 1300 0 0 0 0.2 0.2 {}
+N 0 -300 1600 -300 {lab=VDD}
+N 220 -300 220 -230 {lab=VDD}
+N 220 -230 220 -200 {lab=VDD}
+N 700 -300 700 -230 {lab=VDD}
+N 700 -230 700 -200 {lab=VDD}
+N 420 -60 550 -60 {lab=VDD}
+N 550 -60 550 -300 {lab=VDD}
+N 1120 -300 1120 -230 {lab=VDD}
+N 1120 -230 1120 -200 {lab=VDD}
+N 1600 -300 1600 -230 {lab=VDD}
+N 1600 -230 1600 -200 {lab=VDD}
+N 1320 -60 1450 -60 {lab=VDD}
+N 1450 -60 1450 -300 {lab=VDD}
+N 220 -170 220 120 {lab=RBLB}
+N 420 -90 420 -120 {lab=RBLB}
+N 420 -120 220 -120 {lab=RBLB}
+N 700 -170 700 120 {lab=RBL}
+N 420 -30 700 -30 {lab=RBL}
+N 1120 -170 1120 120 {lab=WBLB}
+N 1320 -90 1320 -120 {lab=WBLB}
+N 1320 -120 1120 -120 {lab=WBLB}
+N 1600 -170 1600 120 {lab=WBL}
+N 1320 -30 1600 -30 {lab=WBL}
+N 0 40 1640 40 {lab=PCH_B}
+N 180 -200 180 40 {lab=PCH_B}
+N 380 -60 380 40 {lab=PCH_B}
+N 740 -200 740 40 {lab=PCH_B}
+N 1080 -200 1080 40 {lab=PCH_B}
+N 1280 -60 1280 40 {lab=PCH_B}
+N 1640 -200 1640 40 {lab=PCH_B}
+C {devices/ipin.sym} 0 40 0 0 {name=p1 lab=PCH_B}
+C {devices/iopin.sym} 1600 120 0 0 {name=p2 lab=WBL}
+C {devices/iopin.sym} 1120 120 0 0 {name=p3 lab=WBLB}
+C {devices/iopin.sym} 700 120 0 0 {name=p4 lab=RBL}
+C {devices/iopin.sym} 220 120 0 0 {name=p5 lab=RBLB}
+C {devices/iopin.sym} 0 -300 0 1 {name=p6 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -200 0 1 {name=MRP0
 W=0.84
+L=0.15
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 30.0 0 1 {name=l_MRP0_D lab=RBL}
-C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_MRP0_G lab=PCH_B}
-C {devices/lab_pin.sym} 20.0 -30.0 0 1 {name=l_MRP0_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 0.0 0 1 {name=l_MRP0_B lab=VDD}
-T {hvt: off for a stopped high clock, so it must not lift the low read line} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 0 0 0 {name=MRP1
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -200 0 0 {name=MRP1
 W=0.84
+L=0.15
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 30.0 0 1 {name=l_MRP1_D lab=RBLB}
-C {devices/lab_pin.sym} 340.0 0.0 0 0 {name=l_MRP1_G lab=PCH_B}
-C {devices/lab_pin.sym} 380.0 -30.0 0 1 {name=l_MRP1_S lab=VDD}
-C {devices/lab_pin.sym} 380.0 0.0 0 1 {name=l_MRP1_B lab=VDD}
-T {hvt: same reason} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 0 0 0 {name=MREQ
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -60 0 0 {name=MREQ
 W=0.42
+L=0.15
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740.0 30.0 0 1 {name=l_MREQ_D lab=RBL}
-C {devices/lab_pin.sym} 700.0 0.0 0 0 {name=l_MREQ_G lab=PCH_B}
-C {devices/lab_pin.sym} 740.0 -30.0 0 1 {name=l_MREQ_S lab=RBLB}
-C {devices/lab_pin.sym} 740.0 0.0 0 1 {name=l_MREQ_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 0 0 0 {name=MWP0
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1620 -200 0 1 {name=MWP0
 W=0.84
+L=0.15
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100.0 30.0 0 1 {name=l_MWP0_D lab=WBL}
-C {devices/lab_pin.sym} 1060.0 0.0 0 0 {name=l_MWP0_G lab=PCH_B}
-C {devices/lab_pin.sym} 1100.0 -30.0 0 1 {name=l_MWP0_S lab=VDD}
-C {devices/lab_pin.sym} 1100.0 0.0 0 1 {name=l_MWP0_B lab=VDD}
-T {full-swing recovery within the 3 ns low phase} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 220 0 0 {name=MWP1
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -200 0 0 {name=MWP1
 W=0.84
+L=0.15
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20.0 250.0 0 1 {name=l_MWP1_D lab=WBLB}
-C {devices/lab_pin.sym} -20.0 220.0 0 0 {name=l_MWP1_G lab=PCH_B}
-C {devices/lab_pin.sym} 20.0 190.0 0 1 {name=l_MWP1_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 220.0 0 1 {name=l_MWP1_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 220 0 0 {name=MWEQ
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -60 0 0 {name=MWEQ
 W=0.42
+L=0.15
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380.0 250.0 0 1 {name=l_MWEQ_D lab=WBL}
-C {devices/lab_pin.sym} 340.0 220.0 0 0 {name=l_MWEQ_G lab=PCH_B}
-C {devices/lab_pin.sym} 380.0 190.0 0 1 {name=l_MWEQ_S lab=WBLB}
-C {devices/lab_pin.sym} 380.0 220.0 0 1 {name=l_MWEQ_B lab=VDD}

@@ -15,4 +15,4 @@ fet MNA nfet_01v8 {N2 A VSS VSS} 1.5 0.15 "SE at the foot, so B and C see the fu
 
 # TAIL DRIVER
 fet MNY nfet_01v8 {Y YB VSS VSS} 1.0 0.15 "tail gate down within 60 ps"
-fet MPY pfet_01v8 {Y YB VDD VDD} 1.0 0.15
+fet MPY pfet_01v8_hvt {Y YB VDD VDD} 2.0 0.15 "hvt: off in standby; wider for the tail's rise"

@@ -2,6 +2,7 @@ port CLK i
 port RE i
 port WE i
 port PCH_B o
+port LG o
 port READ o
 port RDEN o
 port WREN o
@@ -24,16 +25,20 @@ foreach stage {1 2 3 4 5 6} {
     set previous K$stage
 }
 
-# PCH_B = CLK OR delayed CLK, buffered to 16 columns and 22 latches
+# PCH_B = CLK OR delayed CLK, buffered to 16 columns
 fet MPO0 pfet_01v8_hvt {PO0 CLK VDD VDD} 1.68 0.15 "PCH_B must rise with CLK"
 fet MPO1 pfet_01v8_hvt {PCHN K6 PO0 VDD} 1.68 0.15
-fet MNO0 nfet_01v8 {PCHN CLK VSS VSS} 0.84 0.15
-fet MNO1 nfet_01v8 {PCHN K6 VSS VSS} 0.84 0.15
+fet MNO0 nfet_01v8 {PCHN CLK VSS VSS} 6.0 0.15 "wide: PCHN carries LG's edge at CLK rise"
+fet MNO1 nfet_01v8 {PCHN K6 VSS VSS} 1.0 0.15
+# LG = PCH_B two stages early, lightly loaded, to the 22 input latches
+fet MPLG pfet_01v8_hvt {LG PCHN VDD VDD} 20.0 0.15 "hvt: off in standby; 22 latch gates and wire within 0.19 ns of CLK"
+fet MNLG nfet_01v8 {LG PCHN VSS VSS} 5.0 0.15
+
 fet MPB1 pfet_01v8_hvt {PCH1 PCHN VDD VDD} 2.0 0.15
 fet MNB1 nfet_01v8 {PCH1 PCHN VSS VSS} 1.0 0.15
 fet MPB2 pfet_01v8_hvt {PCH2 PCH1 VDD VDD} 4.0 0.15
 fet MNB2 nfet_01v8 {PCH2 PCH1 VSS VSS} 2.0 0.15
-fet MPB3 pfet_01v8 {PCH_B PCH2 VDD VDD} 8.0 0.15 "standard Vt: on in standby, rising edge is timing"
+fet MPB3 pfet_01v8_hvt {PCH_B PCH2 VDD VDD} 10.0 0.15 "hvt: off in standby, since PCH_B is low"
 fet MNB3 nfet_01v8 {PCH_B PCH2 VSS VSS} 4.0 0.15
 
 # READ = CLK AND RE AND NOT WE

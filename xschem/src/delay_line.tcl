@@ -23,5 +23,5 @@ fet MPG0 pfet_01v8 {OUTB F2 VDD VDD} 0.84 0.15
 fet MPG1 pfet_01v8 {OUTB W5 VDD VDD} 0.84 0.15
 fet MNG0 nfet_01v8 {OUTB F2 NG VSS} 0.84 0.15
 fet MNG1 nfet_01v8 {NG W5 VSS VSS} 0.84 0.15
-fet MPO pfet_01v8 {OUT OUTB VDD VDD} 0.84 0.15
+fet MPO pfet_01v8_hvt {OUT OUTB VDD VDD} 1.0 0.15 "hvt: off in standby"
 fet MNO nfet_01v8 {OUT OUTB VSS VSS} 0.42 0.15

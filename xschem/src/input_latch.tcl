@@ -6,7 +6,7 @@ port VDD io
 port VSS io
 
 fet MPG pfet_01v8_hvt {GB G VDD VDD} 0.42 0.15
-fet MNG nfet_01v8 {GB G VSS VSS} 0.42 0.15
+fet MNG nfet_01v8 {GB G VSS VSS} 0.84 0.15 "GB falls fast, so the input stage shuts soon after G rises"
 
 # INPUT STAGE, ON WHILE G IS LOW
 fet MPD0 pfet_01v8_hvt {PI D VDD VDD} 0.84 0.15
