@@ -11,12 +11,11 @@ VREF VDD_REF 0 {vdd}
 
 * STIMULUS
 * Two short write cycles set the start state, so that no initial condition
-* reaches inside the columns: row 0 and the even rows take 1, then row 15 and
-* the odd rows take 0, so that each read line carries eight read ports that
-* are on. Then row 0 and row 15 are read at 10 MHz, and an idle edge ends the
-* second read's window. Row selects move while CLK is low and the wordlines
-* are off; rows 1 to 14 are written through lines of their own that follow
-* WR's edges.
+* reaches inside the columns: row 0 takes 1, then row 15 takes 0. Then both
+* rows are read at 10 MHz, and an idle edge ends the second read's window.
+* Row selects move while CLK is low and the wordlines are off. Rows 1 to 14
+* stay unselected in whatever state the operating point leaves them, the same
+* in both paths.
 .param tstop=242n
 VCLK CLK_SRC 0 PWL(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 13n 0 13.1n {vdd} 18n {vdd} 18.1n 0
 + 40n 0 40.1n {vdd} 90n {vdd} 90.1n 0 140n 0 140.1n {vdd} 190n {vdd} 190.1n 0 240n 0 240.1n {vdd})
@@ -28,8 +27,6 @@ VPA0 PA0_SRC 0 PWL(0 {vdd} 11n {vdd} 11.1n 0 20n 0 20.1n {vdd} 115n {vdd} 115.1n
 VPB0 PB0_SRC 0 PWL(0 {vdd} 11n {vdd} 11.1n 0 20n 0 20.1n {vdd} 115n {vdd} 115.1n 0)
 VPA15 PA15_SRC 0 PWL(0 0 11n 0 11.1n {vdd} 20n {vdd} 20.1n 0 115n 0 115.1n {vdd} 215n {vdd} 215.1n 0)
 VPB15 PB15_SRC 0 PWL(0 0 11n 0 11.1n {vdd} 20n {vdd} 20.1n 0 115n 0 115.1n {vdd} 215n {vdd} 215.1n 0)
-VWE_ROWS WREVEN_SRC 0 PWL(0 0 5.45n 0 5.55n {vdd} 10.45n {vdd} 10.55n 0)
-VWO_ROWS WRODD_SRC 0 PWL(0 0 13.45n 0 13.55n {vdd} 18.45n {vdd} 18.55n 0)
 VOFF OFF_SRC 0 0
 
 * INPUT DRIVERS
@@ -42,43 +39,39 @@ Xbuf_PA15 PA15_SRC 0 0 VDD VDD PA15 sky130_fd_sc_hd__buf_2
 Xbuf_PB15 PB15_SRC 0 0 VDD VDD PB15 sky130_fd_sc_hd__buf_2
 Xbuf_D D_SRC 0 0 VDD VDD D sky130_fd_sc_hd__buf_2
 Xbuf_D_B D_B_SRC 0 0 VDD VDD D_B sky130_fd_sc_hd__buf_2
-Xbuf_WREVEN WREVEN_SRC 0 0 VDD VDD WREVEN sky130_fd_sc_hd__buf_2
-Xbuf_WRODD WRODD_SRC 0 0 VDD VDD WRODD sky130_fd_sc_hd__buf_2
 Xbuf_OFF OFF_SRC 0 0 VDD VDD OFF sky130_fd_sc_hd__buf_2
 
 * CONTROL
 Xclock CLK RE WE PCH_B LG READ RDEN WREN WD SE_IN SE VDD 0 clock_gen
 Xdelay READ SE_IN VDD 0 delay_line
-Xwire_PCH_B PCH_B 0 control_wire
+Xwire_PCH_B PCH_B 0 pch_wire others=14
 Xwire_LG LG 0 control_wire
-Xwire_SE SE 0 control_wire
-Xwire_WD WD 0 control_wire
+Xwire_SE SE 0 se_wire others=14
+Xwire_WD WD 0 wd_wire others=14
 
 * ROWS
 Xrow0 PA0 PB0 RDEN WREN RD0 WR0 VDD 0 row_driver
 Xrow15 PA15 PB15 RDEN WREN RD15 WR15 VDD 0 row_driver
-Xwire_RD0 RD0 0 wordline_wire
-Xwire_WR0 WR0 0 wordline_wire
-Xwire_RD15 RD15 0 wordline_wire
-Xwire_WR15 WR15 0 wordline_wire
+Xwire_RD0 RD0 0 read_wordline_wire others=14
+Xwire_WR0 WR0 0 write_wordline_wire others=14
+Xwire_RD15 RD15 0 read_wordline_wire others=14
+Xwire_WR15 WR15 0 write_wordline_wire others=14
 Xload_RD0 RD0 0 wordline_load
 Xload_WR0 WR0 0 wordline_load
 Xload_RD15 RD15 0 wordline_load
 Xload_WR15 WR15 0 wordline_load
 
 * SELF-SHUTTING PATH
-Xself WR0 WRODD WREVEN WRODD WREVEN WRODD WREVEN WRODD WREVEN WRODD WREVEN WRODD WREVEN WRODD WREVEN WR15
+Xself WR0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF WR15
 + RD0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF RD15
 + PCH_B WD SE D D_B Q_SELF WBL_SELF WBLB_SELF RBL_SELF RBLB_SELF VDD_SELF VDD 0 column
-Xwire_self WBL_SELF WBLB_SELF RBL_SELF RBLB_SELF 0 bitline_wires
 Xflop_self CLK Q_SELF 0 0 VDD VDD QF_SELF sky130_fd_sc_hd__dfxtp_1
 CQ_SELF Q_SELF 0 10f
 
 * REFERENCE PATH
-Xref WR0 WRODD WREVEN WRODD WREVEN WRODD WREVEN WRODD WREVEN WRODD WREVEN WRODD WREVEN WRODD WREVEN WR15
+Xref WR0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF WR15
 + RD0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF RD15
 + PCH_B WD SE D D_B Q_REF WBL_REF WBLB_REF RBL_REF RBLB_REF VDD_REF VDD 0 column_ref
-Xwire_ref WBL_REF WBLB_REF RBL_REF RBLB_REF 0 bitline_wires
 Xflop_ref CLK Q_REF 0 0 VDD VDD QF_REF sky130_fd_sc_hd__dfxtp_1
 CQ_REF Q_REF 0 10f
 

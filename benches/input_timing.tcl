@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] session.tcl]
 source [file join [file dirname [info script]] search.tcl]
+source [file join [file dirname [info script]] nets.tcl]
 
 namespace eval timing {
     variable words 16
@@ -31,6 +32,13 @@ namespace eval timing {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable measured [dict create]
+    variable form schematic   ;# how the netlist names the column's inner nets
+}
+
+# Node name of a cell's storage node, q or qb.
+proc timing::cell_node {column word node} {
+    variable form
+    nets::inner $form xcolumn$column.xcell$word.$node
 }
 
 # JUDGEMENT
@@ -44,9 +52,8 @@ proc timing::wrong_cells {table expected vdd} {
     dict for {word bits} $expected {
         set column 0
         foreach bit $bits {
-            set prefix v(xcolumn$column.xcell$word
-            set q [waves::value_at $times [waves::column $table $prefix.q)] $end]
-            set qb [waves::value_at $times [waves::column $table $prefix.qb)] $end]
+            set q [waves::value_at $times [waves::column $table v([timing::cell_node $column $word q])] $end]
+            set qb [waves::value_at $times [waves::column $table v([timing::cell_node $column $word qb])] $end]
             set high [expr {0.9 * $vdd}]
             set low [expr {0.1 * $vdd}]
             set ones [expr {$bit ? $q : $qb}]
@@ -166,9 +173,11 @@ proc timing::deck {header netlist root vdd} {
     variable pins
     variable read4
     variable start
+    variable form
+    set others [expr {16 - $columns}]
     set lines [list "* sram9t_16x16 input setup and hold: two columns with the whole decode and control" \
         ".include $header" ".include $netlist" \
-        ".include [file join $root netlist wires.spice]" ".include [file join $root netlist column.spice]" ""]
+        {*}[nets::includes $form $root] ""]
 
     lappend lines "* SUPPLY" "VDD VDD 0 {vdd}" ""
 
@@ -196,7 +205,8 @@ proc timing::deck {header netlist root vdd} {
     for {set word 0} {$word < $words} {incr word} {
         lappend lines "Xrow$word PL[expr {$word % 4}] PH[expr {$word / 4}] RDEN WREN RD$word WR$word VDD 0 row_driver"
         foreach line {RD WR} {
-            lappend lines "Xwire_$line$word $line$word 0 wordline_wire" "Xload_$line$word $line$word 0 wordline_load"
+            lappend lines "Xwire_$line$word $line$word 0 [expr {$line eq "RD" ? "read" : "write"}]_wordline_wire others=$others" \
+                "Xload_$line$word $line$word 0 wordline_load"
         }
     }
     lappend lines ""
@@ -211,7 +221,6 @@ proc timing::deck {header netlist root vdd} {
     for {set column 0} {$column < $columns} {incr column} {
         lappend lines "Xcolumn$column $wordlines" \
             "+ PCH_B WD SE D${column}_L D${column}_LB Q$column WBL$column WBLB$column RBL$column RBLB$column VDD VDD 0 column" \
-            "Xwire_bitlines$column WBL$column WBLB$column RBL$column RBLB$column 0 bitline_wires" \
             "Xflop$column CLK Q$column 0 0 VDD VDD QF$column sky130_fd_sc_hd__dfxtp_1" \
             "CQ$column Q$column 0 10f"
     }
@@ -219,12 +228,11 @@ proc timing::deck {header netlist root vdd} {
 
     # Gate loads of the 14 columns and 14 data latches that are left out, as in
     # the slice bench, and their full wires.
-    set others [expr {16 - $columns}]
     lappend lines "* OTHER COLUMNS" \
-        "Xwire_PCH_B PCH_B 0 control_wire" \
+        "Xwire_PCH_B PCH_B 0 pch_wire others=$others" \
         "Xwire_LG LG 0 control_wire" \
-        "Xwire_SE SE 0 control_wire" \
-        "Xwire_WD WD 0 control_wire" \
+        "Xwire_SE SE 0 se_wire others=$others" \
+        "Xwire_WD WD 0 wd_wire others=$others" \
         "Xload_pch_hvt VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=5.88 L=0.15 m=$others" \
         "Xload_lg_p VDD LG VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.26 L=0.15 m=$others" \
         "Xload_lg_n 0 LG 0 0 sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 m=$others" \
@@ -240,13 +248,12 @@ proc timing::deck {header netlist root vdd} {
     dict for {word bits} $start {
         set column 0
         foreach bit $bits {
-            set prefix xcolumn$column.xcell$word
-            lappend lines ".ic v($prefix.q)=[expr {$bit ? "{vdd}" : 0}] v($prefix.qb)=[expr {$bit ? 0 : "{vdd}"}]"
+            lappend lines ".ic v([timing::cell_node $column $word q])=[expr {$bit ? "{vdd}" : 0}] v([timing::cell_node $column $word qb])=[expr {$bit ? 0 : "{vdd}"}]"
             incr column
         }
     }
     for {set column 0} {$column < $columns} {incr column} {
-        lappend lines ".ic v(xcolumn$column.xout.lq)={vdd} v(xcolumn$column.xout.lqb)=0"
+        lappend lines ".ic v([nets::inner $form xcolumn$column.xout.lq])={vdd} v([nets::inner $form xcolumn$column.xout.lqb])=0"
     }
     lappend lines "" ".option method=gear" ".end"
     return [join $lines \n]\n
@@ -270,7 +277,7 @@ proc timing::vectors {} {
     }
     for {set column 0} {$column < $columns} {incr column} {
         for {set word 0} {$word < $words} {incr word} {
-            lappend names v(xcolumn$column.xcell$word.q) v(xcolumn$column.xcell$word.qb)
+            lappend names v([timing::cell_node $column $word q]) v([timing::cell_node $column $word qb])
         }
     }
     return $names
@@ -323,7 +330,9 @@ proc timing::note {folder text} {
 # halvings, which here reach 10 ps.
 proc timing::measure {folder header netlist root vdd {brackets {setup {-0.32 0.32 6} hold {-0.32 0.96 7}}}} {
     variable measured
+    variable form
     set measured [dict create]
+    set form [nets::form $netlist]
     file delete [file join $folder input_timing.log]
     try {
         timing::start $folder [timing::deck $header $netlist $root $vdd]

@@ -87,9 +87,11 @@ switch $bench {
     column {
         set high 5.0
         set low 3.0
-        set cycles {
-            {B 0 1} {W 15 0} {R 15 0} {R 0 1} {W 0 0} {R 0 0} {W 15 1} {R 15 1} {R 0 0} {R 15 1}
+        set cycles {}
+        for {set row 0} {$row < 16} {incr row} {
+            lappend cycles [list W $row 1]
         }
+        lappend cycles {W 15 0} {R 15 0} {R 0 1} {W 0 0} {R 0 0} {W 15 1} {R 15 1} {R 0 0} {R 15 1}
     }
     default {
         puts stderr "unknown sequence $bench"
@@ -99,16 +101,21 @@ switch $bench {
 
 # COLUMN CONTROL LINES
 # The drawn column alone takes the wordlines, PCH_B, WD, SE, D and D_B that
-# clock_gen and the row drivers give it in the slice at tt, each as a source
-# edge about 0.1 ns ahead of the line's own crossing, in ns from the cycle's
-# CLK edge (rise) or from CLK falling (fall). Cycle B writes every row at once
-# and so sets the start state without any initial condition.
+# clock_gen and the row drivers give it in the slice at ss, the slowest
+# corner, so that every corner sees edges no earlier than its own. Each is a
+# source edge about 0.1 ns ahead of the line's own crossing, in ns from the
+# cycle's CLK edge (rise) or from CLK falling (fall). A write to every row
+# sets the start state without any initial condition.
 if {$bench eq "column"} {
     set offsets {
-        PCH_B {rise 0.31 fall 1.66} WD {rise 0.21 fall 0.28} WR {rise 0.43 fall 0.41}
-        RD {rise 0.53 to 1.05} SE {rise 0.85 to 1.65} D {fall 1.56}
+        PCH_B {rise 0.60 fall 2.36} WD {rise 0.44 fall 0.50} WR {rise 0.83 fall 0.71}
+        RD {rise 0.96 to 1.80} SE {rise 1.47 to 2.65} D {fall 2.17}
     }
-    set lines {WR0 WR15 WRX RD0 RD15 PCH_B WD SE D D_B}
+    set lines {}
+    for {set row 0} {$row < 16} {incr row} {
+        lappend lines WR$row
+    }
+    lappend lines RD0 RD15 PCH_B WD SE D D_B
     set points [dict create]
     foreach line $lines {
         dict set points $line {0 0}
@@ -127,11 +134,8 @@ if {$bench eq "column"} {
         set fall [expr {$rise + $high}]
         pulse PCH_B [expr {$rise + [dict get $offsets PCH_B rise]}] [expr {$fall + [dict get $offsets PCH_B fall]}]
         switch $op {
-            B - W {
-                set rows [expr {$op eq "B" ? {WR0 WR15 WRX} : "WR$row"}]
-                foreach line $rows {
-                    pulse $line [expr {$rise + [dict get $offsets WR rise]}] [expr {$fall + [dict get $offsets WR fall]}]
-                }
+            W {
+                pulse WR$row [expr {$rise + [dict get $offsets WR rise]}] [expr {$fall + [dict get $offsets WR fall]}]
                 pulse WD [expr {$rise + [dict get $offsets WD rise]}] [expr {$fall + [dict get $offsets WD fall]}]
             }
             R {
@@ -141,7 +145,7 @@ if {$bench eq "column"} {
         }
         # data for the next cycle follows LG's fall, as the input latches give it
         set next [lindex $cycles [incr index]]
-        if {$next ne "" && [lindex $next 0] in {B W} && [lindex $next 2] != $bit} {
+        if {$next ne "" && [lindex $next 0] eq "W" && [lindex $next 2] != $bit} {
             set bit [lindex $next 2]
             set at [expr {$fall + [dict get $offsets D fall]}]
             dict lappend points D $at [expr {!$bit}] [expr {$at + $edge}] $bit
@@ -162,7 +166,6 @@ if {$bench eq "column"} {
     foreach cycle $cycles times $timing {
         lassign $cycle op row data
         lassign $times rise fall
-        set op [expr {$op eq "B" ? "W" : $op}]
         lappend out [format "%s %d %d %g %g" $op $row $data [expr {$rise + $edge / 2}] [expr {$fall + $edge / 2}]]
     }
     set fh [open [file join $here column_sequence.txt] w]
@@ -244,13 +247,20 @@ puts $fh [join $out \n]
 close $fh
 
 # START STATE OF THE WHOLE MACRO: every cell and output latch at 0
+# The macro's columns are simulated as their flat extraction, whose inner
+# nets the helper names; signoff does not rename nets two levels down.
 if {$bench ne "slice"} {
+    source [file join $here nets.tcl]
     set out [list "* Start state of the whole macro, typed out by benches/mkstim.tcl"]
     for {set column 0} {$column < 16} {incr column} {
         for {set row 0} {$row < 16} {incr row} {
-            lappend out ".ic v(xmacro.xcolumn$column.xcell$row.q)=0 v(xmacro.xcolumn$column.xcell$row.qb)={vdd}"
+            set q xmacro.[nets::inner extracted xcolumn$column.xcell$row.q]
+            set qb xmacro.[nets::inner extracted xcolumn$column.xcell$row.qb]
+            lappend out ".ic v($q)=0 v($qb)={vdd}"
         }
-        lappend out ".ic v(xmacro.xcolumn$column.xout.lq)=0 v(xmacro.xcolumn$column.xout.lqb)={vdd}"
+        set lq xmacro.[nets::inner extracted xcolumn$column.xout.lq]
+        set lqb xmacro.[nets::inner extracted xcolumn$column.xout.lqb]
+        lappend out ".ic v($lq)=0 v($lqb)={vdd}"
     }
     set fh [open [file join $here macro_start.spice] w]
     puts $fh [join $out \n]

@@ -43,8 +43,8 @@ proc nets::inner {form path} {
     error "unknown netlist form $form"
 }
 
-# Files a deck includes for the column: the schematic column with its
-# estimated bitline wires, or only the wires that the extraction leaves.
+# Files a deck includes for the column: the schematic column, or only the
+# wires that lie outside the drawn one.
 proc nets::includes {form root} {
     set lines [list ".include [file join $root netlist wires.spice]"]
     switch -- $form {
@@ -57,17 +57,4 @@ proc nets::includes {form root} {
         }
     }
     return $lines
-}
-
-# Whether the column's bitlines take the estimated wire loads.
-proc nets::bitline_wires {form} {
-    switch -- $form {
-        schematic {
-            return 1
-        }
-        extracted {
-            return 0
-        }
-    }
-    error "unknown netlist form $form"
 }

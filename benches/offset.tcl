@@ -28,16 +28,17 @@ proc offset::pwl {points} {
     join [lmap {time value} $points {format "%.6gn %.6g" $time $value}]
 }
 
-# A control line from its PWL source through a kit buffer: low, then high
-# from the time from, and low again from the time to where one is given.
-proc offset::pulse {name from to vdd} {
+# A control line from its PWL source through a kit buffer of the given
+# strength: low, then high from the time from, and low again from the time to
+# where one is given.
+proc offset::pulse {name from to vdd {strength 2}} {
     variable edge
     set points [list 0 0 $from 0 [expr {$from + $edge}] $vdd]
     if {$to ne ""} {
         lappend points $to $vdd [expr {$to + $edge}] 0
     }
     list "V$name ${name}_SRC 0 PWL([offset::pwl $points])" \
-        "Xbuf_$name ${name}_SRC 0 0 VDD VDD $name sky130_fd_sc_hd__buf_2"
+        "Xbuf_$name ${name}_SRC 0 0 VDD VDD $name sky130_fd_sc_hd__buf_$strength"
 }
 
 # Levels of RBL and RBLB in V for a split RBLB - RBL in V.
@@ -59,9 +60,11 @@ proc offset::deck {header netlist root vdd form} {
 
     lappend lines "* SUPPLY" "VDD VDD 0 {vdd}" ""
 
+    # PCH_B and SE carry sixteen columns, so their buffers are sized as the
+    # column bench's are.
     lappend lines "* CONTROL THROUGH KIT BUFFERS" \
-        {*}[offset::pulse PCH_B $precharge_end "" $vdd] \
-        {*}[offset::pulse SE $strobe $strobe_end $vdd] \
+        {*}[offset::pulse PCH_B $precharge_end "" $vdd 16] \
+        {*}[offset::pulse SE $strobe $strobe_end $vdd 8] \
         {*}[offset::pulse HOLD $release "" $vdd] \
         "VOFF OFF_SRC 0 0" "Xbuf_OFF OFF_SRC 0 0 VDD VDD OFF sky130_fd_sc_hd__buf_2" ""
 
@@ -75,15 +78,12 @@ proc offset::deck {header netlist root vdd form} {
     set idle [lrepeat 32 OFF]
     lappend lines "* COLUMN, wordlines, WD and data held low" \
         "Xcolumn [join $idle]" "+ PCH_B OFF SE OFF OFF Q WBL WBLB RBL RBLB VDD VDD 0 column"
-    if {[nets::bitline_wires $form]} {
-        lappend lines "Xwire_bitlines WBL WBLB RBL RBLB 0 bitline_wires"
-    }
     lappend lines "Xflop OFF Q 0 0 VDD VDD QF sky130_fd_sc_hd__dfxtp_1" "CQ Q 0 10f" ""
 
     # SE and PCH_B carry the other fifteen columns, as in the slice, so that
     # SE's edge couples onto DB and DBB as it does in the macro.
     lappend lines "* OTHER COLUMNS" \
-        "Xwire_PCH_B PCH_B 0 control_wire" "Xwire_SE SE 0 control_wire" \
+        "Xwire_PCH_B PCH_B 0 pch_wire others=15" "Xwire_SE SE 0 se_wire others=15" \
         "Xload_pch_hvt VDD PCH_B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=5.88 L=0.15 m=15" \
         "Xload_se_p VDD SE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=15" \
         "Xload_se_hvt VDD SE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 m=15" \

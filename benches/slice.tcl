@@ -1,7 +1,15 @@
 source [file join [file dirname [info script]] sequence.tcl]
+source [file join [file dirname [info script]] nets.tcl]
 
-namespace eval slice {
-    variable cells {0 {v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb)} 15 {v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb)}}
+namespace eval slice {}
+
+# Storage nodes of the two written cells, as the netlist names them.
+proc slice::cells {form} {
+    set cells {}
+    foreach row {0 15} {
+        dict set cells $row [lmap node {q qb} {format v(%s) [nets::inner $form xcolumn.xcell$row.$node]}]
+    }
+    return $cells
 }
 
 # Least split between RBL and RBLB as SE rises through half the supply, in mV.
@@ -96,8 +104,8 @@ proc slice::latch_close {table rows vdd} {
     return $latest
 }
 
-proc slice::main {folder sequence_file vdd} {
-    variable cells
+proc slice::main {folder sequence_file vdd {form schematic}} {
+    set cells [slice::cells $form]
     set table [waves::read [file join $folder slice.dat]]
     set rows [waves::sequence $sequence_file]
     set reads [lmap row $rows {expr {[lindex $row 0] eq "R" ? $row : [continue]}}]
@@ -124,7 +132,8 @@ proc slice::main {folder sequence_file vdd} {
 
 if {[info exists argv0] && [file tail $argv0] eq "slice.tcl"} {
     if {[catch {
-        set figures [slice::main $::env(SIGNOFF_DIR) [file join [file dirname [info script]] slice_sequence.txt] $::env(SIGNOFF_VDD)]
+        set form [nets::form [file join $::env(SIGNOFF_DIR) cells.spice]]
+        set figures [slice::main $::env(SIGNOFF_DIR) [file join [file dirname [info script]] slice_sequence.txt] $::env(SIGNOFF_VDD) $form]
     } message]} {
         puts stderr "slice: $message"
         exit 1

@@ -44,6 +44,9 @@ test inner-form "an unknown form is refused" -body {
 
 # INCLUDES
 test includes-both "the schematic column and the wires, or the wires alone" -body {
-    list [llength [nets::includes schematic /r]] [lindex [nets::includes schematic /r] end] [nets::includes extracted /r] \
-        [nets::bitline_wires schematic] [nets::bitline_wires extracted]
-} -result {2 {.include /r/netlist/column.spice} {{.include /r/netlist/wires.spice}} 1 0}
+    list [llength [nets::includes schematic /r]] [lindex [nets::includes schematic /r] end] [nets::includes extracted /r]
+} -result {2 {.include /r/netlist/column.spice} {{.include /r/netlist/wires.spice}}}
+
+test includes-form "an unknown form is refused" -body {
+    nets::includes drawn /r
+} -returnCodes error -match glob -result "unknown netlist form*"

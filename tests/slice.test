@@ -53,6 +53,11 @@ test margin-lg-never "an LG that never falls fails, naming LG" -body {
     slice::fall_margin $table {{W 0 0 10.05 15.05}} 1.8 v(lg)
 } -returnCodes error -match glob -result "LG does not fall*"
 
+# CELLS
+test cells-forms "the written cells' nodes in either form" -body {
+    list [dict get [slice::cells schematic] 15] [dict get [slice::cells extracted] 0]
+} -result {{v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb)} {v(xcolumn.xcell0_q) v(xcolumn.xcell0_qb)}}
+
 # WHOLE POST
 test main-missing "a run folder without the table fails" -body {
     slice::main /nonexistent [file join $::root benches slice_sequence.txt] 1.8

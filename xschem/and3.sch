@@ -59,6 +59,7 @@ C {devices/ipin.sym} 0 20 0 0 {name=p3 lab=C}
 C {devices/opin.sym} 1280 -60 0 0 {name=p4 lab=Y}
 C {devices/iopin.sym} 0 -340 0 1 {name=p5 lab=VDD}
 C {devices/iopin.sym} 0 220 0 1 {name=p6 lab=VSS}
+C {devices/lab_wire.sym} 330 -160 0 0 {name=l1 sig_type=std_logic lab=YB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=MPA
 W=0.84
 L=0.15

@@ -19,7 +19,7 @@ the bitline precharge} 725 -505 0 0 0.2 0.2 {}
 T {MP0, MP1: L = 0.5 leaks pA,
 so the floating low side stays put} 575 -275 0 0 0.2 0.2 {}
 T {MN0, MN1: large pair,
-offset sigma near 7 mV} 600 -200 0 0 0.2 0.2 {}
+Vt sigma near 7 mV each} 600 -200 0 0 0.2 0.2 {}
 T {twice the pair width} 520 -50 0 0 0.2 0.2 {}
 T {always-on gate pair,
 so the low side

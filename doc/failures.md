@@ -53,3 +53,39 @@ Fix: the lines are set through kit PMOS switches that let go 0.5 ns before SE, s
 ## Both output detectors fired on a small split
 With floating lines and no mismatch, the whole read path turned over at a split of +43 mV at fs instead of near zero. Near balance the latch's two sides sag together below the 1.2 V detector threshold before it has regenerated, so both SET and RESET of dout_latch fired and the NOR latch took the forbidden state, which its own uneven load then decided. Swapping DB and DB# at the output latch swapped the sign; swapping them at the AND did not.
 Fix: the two detectors are interlocked, so the first to fire cuts the other's pull-up and holds it low, and they reach a NAND set-reset latch through inverters that keep the latch's edges off the race. The turnover at fs without mismatch is now -1.5 mV; over 10 samples its mean is -1.3 mV and its sigma 9.4 mV. The interlock alone left -5.9 mV, since the latch's edges coupled back onto SET and RESET.
+
+## Magic wrote an empty GDS
+Saving the column as build/layout/column.mag renamed the cell to that path, so a later load opened an empty cell and the GDS held nothing.
+Fix: the script writes GDS only, and make checks that both files are there and not empty.
+
+## Port labels missing from the GDS
+Labels placed in the top cell over metal that belonged to subcells were dropped from the GDS, so LVS saw no pins.
+Fix: each port label sits on a small patch of its own metal in the top cell.
+
+## Poly notches, contact and implant spacing in the first DRC runs
+Hand-drawn poly contact pads stopped 0.01 um short of the generators' gate ends (poly.2); a poly contact 0.19 um from the bitcell's p-tap broke licon.9 and psdm.5a; an hvt header and an lvt detector in series on one diffusion broke lvtn.9; the generators' nwell tabs left gaps under 1.27 um; metal-3 pads in the via stacks were under the 0.24 um2 minimum area.
+Fix: connector poly from each gate to its pad, the tap's half-height cut to 0.125 um, the header and detector in two rows joined on li, the drawn nwell covering the tabs, and 0.5 um metal-3 pads.
+
+## YB shorted to DB without a DRC error
+The AND's YB column on li ran over the DB gate pad. The shapes merged, DRC was clean, and only LVS showed YB and DB as one net.
+Fix: YB steps outward below the B device.
+
+## Narrower AND pull-ups opened the column's wiring
+Halving the AND's lvt pull-ups (2.0 to 1.0 um a finger) in the layout script left the painted wires ending where the wider device's contacts had been, and LVS found DB, DBB and YB open.
+Fix: reverted; the script's sizes are not free parameters where wires attach at the device's edge.
+
+## PCH_B too heavy for its driver once drawn
+The drawn column carries PCH_B the full height of the column, from the amplifier's equalizers to the precharge: 16.9 fF a column, 270 fF over the macro, where the estimate was 18 fF in all. In the slice at ss, PCH_B fell 2.85 ns after CLK and missed the precharge window.
+Fix: the PCH_B buffer is 4, 12 and 32 um of hvt PMOS (2, 6 and 14 um NMOS), SE's is doubled to 10 um, and the NOR that makes PCHN uses 4 um standard-Vt PMOS, which are on in standby. PCH_B now falls 2.23 ns after CLK falls at ss on the extracted slice.
+
+## Column bench drove its lines through minimum buffers
+The first column bench fed PCH_B and SE, which carry the other fifteen columns' gates and wire, from a sky130_fd_sc_hd__buf_2. PCH_B never fell far enough to precharge, and three reads failed at ss, sf and fs on the schematic.
+Fix: PCH_B through a buf_16, SE through a buf_8, the written and read wordlines and WD through buf_4, with the edges of the slice at ss. The offset bench drives PCH_B and SE the same way.
+
+## Writing many rows at once
+The column and energy benches first set their start state by raising several write wordlines at once. Where cells held the opposite value, they pulled the undriven write bitline down together, and the write failed on the extracted column.
+Fix: the start state is written one row at a time, as the macro writes.
+
+## Initial conditions two levels down
+signoff renames an inner net of the drawn column in a deck (xcolumn.xcell0.q to xcolumn.xcell0_q), but not one a level further down, so the whole-macro benches' .ic lines on xmacro.xcolumn0.xcell0.q stopped ngspice.
+Fix: benches/mkstim.tcl types the start state out in the extracted names through the nets helper.
