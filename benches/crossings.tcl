@@ -6,9 +6,13 @@ namespace eval crossings {}
 proc crossings::figures {text} {
     set found {}
     foreach line [split $text \n] {
+        if {[string match "row *" $line]} {
+            continue
+        }
         if {[regexp {^(\w+) ([^:]+): (.+=.+)$} $line -> bench where pairs]} {
             foreach pair [split $pairs ,] {
-                if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+                # a value, or over mismatch its range and sigma: 1.2..3.4(sigma 0.5)
+                if {![regexp {^\s*(\w+)=([-+0-9.eE]+(\.\.[-+0-9.eE]+\(sigma [-+0-9.eE]+\))?)\s*$} $pair -> name value]} {
                     error "unreadable figure '$pair' in: $line"
                 }
                 lappend found [list $bench $where $name $value]

@@ -5,7 +5,10 @@
 * Only the vectors that the measures read are kept, since the whole macro
 * would otherwise hold gigabytes of waveforms.
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD) i(VDDA)
-.tran 50p {tstop} 0 5n
+* The start state comes from the initial conditions alone (uic): at sf and
+* -20 C the operating point of the whole macro with its extracted columns
+* was still in gmin stepping after 40 minutes.
+.tran 50p {tstop} 0 5n uic
 .option method=gear
 .control
 run

@@ -30,6 +30,20 @@ proc pwl {name values} {
     return [join $lines \n]
 }
 
+# EXPECTED CYCLES: op row data rise fall, times at the middle of each edge
+proc write_sequence {bench cycles timing} {
+    global here edge
+    set out [list "# $bench sequence, typed out by benches/mkstim.tcl: op row data rise_ns fall_ns"]
+    foreach cycle $cycles times $timing {
+        lassign $cycle op row data
+        lassign $times rise fall
+        lappend out [format "%s %d %d %g %g" $op $row $data [expr {$rise + $edge / 2}] [expr {$fall + $edge / 2}]]
+    }
+    set fh [open [file join $here ${bench}_sequence.txt] w]
+    puts $fh [join $out \n]
+    close $fh
+}
+
 # SEQUENCES
 proc checkerboard {row} {
     expr {$row % 2 ? 0xAAAA : 0x5555}
@@ -162,15 +176,7 @@ if {$bench eq "column"} {
     set fh [open [file join $here column_stimulus.spice] w]
     puts $fh [join $out \n]
     close $fh
-    set out [list "# column sequence, typed out by benches/mkstim.tcl: op row data rise_ns fall_ns"]
-    foreach cycle $cycles times $timing {
-        lassign $cycle op row data
-        lassign $times rise fall
-        lappend out [format "%s %d %d %g %g" $op $row $data [expr {$rise + $edge / 2}] [expr {$fall + $edge / 2}]]
-    }
-    set fh [open [file join $here column_sequence.txt] w]
-    puts $fh [join $out \n]
-    close $fh
+    write_sequence column $cycles $timing
     exit 0
 }
 set period [expr {$high + $low}]
@@ -235,16 +241,7 @@ set fh [open [file join $here ${bench}_stimulus.spice] w]
 puts $fh [join $out \n]
 close $fh
 
-# EXPECTED CYCLES: op row data rise fall
-set out [list "# $bench sequence, typed out by benches/mkstim.tcl: op row data rise_ns fall_ns"]
-foreach cycle $cycles times $timing {
-    lassign $cycle op row data
-    lassign $times rise fall
-    lappend out [format "%s %d %d %g %g" $op $row $data [expr {$rise + $edge / 2}] [expr {$fall + $edge / 2}]]
-}
-set fh [open [file join $here ${bench}_sequence.txt] w]
-puts $fh [join $out \n]
-close $fh
+write_sequence $bench $cycles $timing
 
 # START STATE OF THE WHOLE MACRO: every cell and output latch at 0
 # The macro's columns are simulated as their flat extraction, whose inner

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show (R1 to R8). A second reading of the plan raised three more cases (C1 to C3). The table keeps each finding with its fix, the run that covers it, and what that run printed for the first circuit.
 
-Every result is from the schematic with estimated wire loads. "CI run" is the whole sign-off run named in the README. "Slice" figures are from the slice bench of that run, at the corners given. Severity is the one stated when the finding was made.
+In this first table every result is from the schematic with estimated wire loads, and "CI run" is the first circuit's clean-clone sign-off run, from commit ba1a9ce. "Slice" figures are from the slice bench of that run, at the corners given. Severity is the one stated when the finding was made. The second table, after it, carries the findings on the first circuit and on the revised plan with the results of the circuit that has the drawn column.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +82,108 @@ Every result is from the schematic with estimated wire loads. "CI run" is the wh
      - The self-test's bench, when it is built. Listed in signoff/pending.
      - Not built.
 
-Open points
------------
+Findings on the first circuit and the revised plan
+--------------------------------------------------
+
+The first circuit was read as a designer reads it, and the revised plan by two readers who looked for faults between its parts (R9 to R22). Results below come from the clean-clone CI run of this circuit (commit cafb4a8, 2026-12-24), with the drawn column extracted in every bench of the macro's configuration and every other block as schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 10 20 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result in this circuit
+   * - R9
+     - The leaf schematics were typed out by a program as grids of labelled devices, and the column and top netlists by another.
+     - Style; no figure moves
+     - Every leaf is drawn in xschem with wires, the kit's symbols (which compute junction areas and perimeters), devices placed by function and a reason beside each size. The column and top netlists are written by hand. Both writers are gone.
+     - The schematics; netgen compared each drawn leaf with the netlist of its typed-out form; LVS of the drawn column against the netlists the schematics give.
+     - Met. All eleven leaves matched their former netlists uniquely in netgen (the circuit changes of this round applied to both). Column and column_ref LVS: match (CI run, column configuration).
+   * - R10
+     - Three standard PMOS that are off in standby held the standby current at 1.29 uA at ff.
+     - Misses a stretch row
+     - The PCH_B driver, each AND's tail-driver pull-up and the delay line's output PMOS are hvt, widened for their edges. The array sits on its own rail VDDA, so macro_corner prints the array's and the periphery's standby apart.
+     - standby and standby_stretch at ff.
+     - Met. CI run: standby 0.060 uA at ff (array on VDDA 0.001, periphery 0.059 uA), against 1.29 uA before; standby_stretch met.
+   * - R11
+     - The input latches closed on the loaded PCH_B and needed 0.36 ns of hold at ss.
+     - Breaks function with same-clock logic
+     - The latches close on LG, PCH_B's copy taken one stage after clock_gen's NOR through a 20 um hvt inverter that drives only the 22 latches; each latch's gate inverter is 0.84 um. input_setup and input_hold are own rows with bounds.
+     - input_setup (at most 0.5 ns) and input_hold (at most 0.1 ns) at every corner; the slice prints CLK to LG (latch_close_ns) and the margin from the last WR, RD, WD or SE fall to LG's fall (lg_margin_ns).
+     - Met. CI run: hold tt 0.031, ss 0.071, ff 0.016, sf 0.084, fs 0.005 ns; setup tt 0.101, ss 0.178, ff 0.073, sf 0.191, fs 0.079 ns. CLK to LG in the slice: tt 0.109, ss 0.178, ff 0.085, sf 0.159, fs 0.132 ns; margin from the last WR, RD, WD or SE fall to LG falling at least 0.73 ns (ff).
+   * - R12
+     - A row of kind analog cannot pass while any block of its bench is undrawn.
+     - Breaks sign-off of the drawn column
+     - The column's own configuration holds one row, function, on a bench of the drawn column and kit cells only, with the slice's edges at ss.
+     - function of the column configuration at five corners.
+     - Met. CI run: 0 bits wrong at tt, ss, ff, sf and fs on the extracted column; DRC clean in Magic's full rules and the kit's KLayout deck; SIGNOFF PASS for the column's configuration.
+   * - R13
+     - The whole-macro run set CI past 30 minutes, half of its points forced by a 1 ns maximum step.
+     - CI's aim
+     - The whole-macro benches take a 5 ns maximum step, the slice a 2 ns one in its 2 us hold, and the macro bench runs first.
+     - CI's wall time and each bench's cost in the README.
+     - Not met. The CI run took 80 minutes of wall time (4822 s), with the first 20 minutes beside the crossings run on the same machine; the whole-macro run alone took about 77 CPU-minutes on the extracted columns, and macro_corner at sf did not finish (see the failures note on its operating point). Listed in signoff/pending as bench_cost.
+   * - R14
+     - Zero errors in twenty samples showed no read margin.
+     - Read margin not shown
+     - An offset bench finds the split at which Q turns over on the column's own ports, over 50 samples at fs. read_split holds the split at SE at fs to mean less three sigma of at least 75 mV.
+     - sense_offset, sense_offset_mean, read_split.
+     - Partly met. CI run, extracted column: read_split 98.0 mV at fs (mean 114.6, sigma 5.6 mV over 20 samples; at least 75); sense_offset_mean +4.5 mV (within 5); sense_offset sigma 19.1 mV over 50 samples against at most 15 mV, missed and listed in signoff/pending.
+   * - R15
+     - LG was neither light nor of PCH_B's polarity where the plan took it.
+     - Breaks the own hold row
+     - LG is one stage after the NOR (PCH_B's polarity), with the NOR's pull-down widened to 6 um and its pull-up to 4 um standard-Vt PMOS, which are on in standby.
+     - input_hold at every corner; lg_margin_ns in the slice.
+     - See R11.
+   * - R16
+     - Read lines side by side would halve their own split, and a wrong bitline estimate would let the delay line fall behind unnoticed.
+     - Erodes the read margin
+     - The lines run WBL, RBL, VSS, RBLB, WBLB with a grounded shield between the read lines. The extracted read line is 21.0 fF of wiring against the 8 fF estimate, so the delay line was re-timed: firing stages of 1.0 um PMOS fired SE later and raised the saving, but let the low line fall below the AND's threshold before SE at ss, where the first read failed, so the original timing stands.
+     - read_split and read_bits on the extracted column; the bitline capacitance in the README.
+     - Met. CI run: split at SE at fs 113 mV without mismatch (156 mV with the first clock_gen, 208 mV on the schematic); read_split 98.0 mV; read_bits 0 in 60 samples.
+   * - R17
+     - The model's hold check and the self-test's flops race in Icarus.
+     - Breaks bist_bench or hides a fault
+     - Not built yet (the model and the self-test come next).
+     - bist_bench, bist_setup, bist_hold.
+     - Not built; listed in signoff/pending.
+   * - R18
+     - The CI budget did not add up once the new benches land.
+     - CI's aim
+     - As R13; command benches hold one interactive ngspice each (input_timing, offset).
+     - CI's wall time and each bench's cost in the README.
+     - See R13.
+   * - R19
+     - Nothing measured the drawn amplifier's built-in offset.
+     - A read margin that passes every row and fails on silicon
+     - The offset bench drives the extracted column's own RBL and RBLB through kit switches that let go before SE, and its mean is an own row. On the schematic the whole read path turned over at +43 mV because both output detectors fired near balance; they are now interlocked and buffered.
+     - sense_offset_mean and sense_offset on the extracted column.
+     - Partly met. CI run: mean +4.5 mV over 50 samples at fs (met); sigma 19.1 mV (missed, listed). On the schematic the same bench gave -2.8 and 10.9 mV. The extraction shows DBB 1.19 fF to the tail and DB 0.40 fF to an output-latch node where its mirror has 0.11 fF.
+   * - R20
+     - The planted amplifier fault stopped reaching the simulation once the column was drawn.
+     - Breaks CI's fault check
+     - The fault patches the layout script and the netlist alike (the product column's AND left on the reference's VDD straps) and rebuilds the layout. Benches that a layout fault reruns set their start state by write cycles and judge ports only (column, energy). A planted layout fault (the via from RBL down to the amplifier left out) aims at the column's LVS.
+     - The faults checks of both configurations.
+     - Partly met. CI run: the layout fault is caught by the column configuration's LVS (SIGNOFF PASS for the column). The amplifier fault reaches the extracted simulation, but read_energy is itself missed on the extracted column (15.7 %), so it cannot catch anything; listed in signoff/pending.
+   * - R21
+     - Command benches named the column's inner nets as the schematic does.
+     - Breaks CI or judges the schematic silently
+     - Command benches list the column in their cells, drop their own include once it is drawn, and name inner nets through benches/nets.tcl, tested in tests/nets.test. The slice's measure and the whole macro's start state use the same helper.
+     - input_setup, input_hold and the offset rows on the extracted column; the helper's tests.
+     - Met. CI run: the input timing and offset benches ran on the extracted column (their netlist form is read from the netlist signoff hands them).
+   * - R22
+     - The self-test bench has no model parameters of its own.
+     - Breaks bist_bench and bist_reset
+     - Not built yet.
+     - bist_bench, bist_reset.
+     - Not built; listed in signoff/pending.
+
+Open points of the first circuit
+--------------------------------
 
 The first circuit meets every binding row that it measures, but it departs from the plan in places that the table shows:
 
@@ -92,3 +192,11 @@ The first circuit meets every binding row that it measures, but it departs from 
 - Hold reaches 0.36 ns at ss (case C1).
 - The slice reads a 1 against at most one cell of the opposite value, because the middle rows hold 1 throughout the sequence.
 - The stretch standby current of 0.5 uA is missed at ff: 1.29 uA in the CI run. Operating-point runs of single blocks in their standby state at ff (not part of CI) put about 57 nA in each of the 16 and3 gates and 80 pA in each cell, so the gates that drive the amplifier tails carry most of it.
+
+Open points of this circuit
+---------------------------
+
+- read_energy is missed on the extracted column: 15.7 % at tt against 20 % (CI run). The low side stops near the AND's threshold, and while SE is high the AND's NAND conducts, so the self-shutting path spends more than the reference during the read. Three attempts are recorded in signoff/pending.
+- sense_offset's sigma is 19.1 mV on the extracted column against 15 mV (CI run). The coupling around DB and DBB is not balanced in the layout.
+- PCH_B runs the column's height, 16.9 fF a column, and its buffer had to grow fourfold.
+- The whole-macro run takes about 77 CPU-minutes with the extracted columns, and CI does not meet its 30-minute aim.

@@ -14,6 +14,14 @@ test figures-garbled "a figure without a value fails" -body {
     crossings::figures "slice ss: access_ns=2.5, bit_errors\n"
 } -returnCodes error -match glob -result "unreadable figure*"
 
+test figures-mismatch "a mismatch range with its sigma is kept whole" -body {
+    lmap figure [crossings::figures "snm ss temp=85 mismatch: hold_mv=592..659(sigma 14.6)\n"] {lrange $figure 2 3}
+} -result {{hold_mv {592..659(sigma 14.6)}}}
+
+test figures-word "a value that is no number fails" -body {
+    crossings::figures "slice ss: access_ns=fast\n"
+} -returnCodes error -match glob -result "unreadable figure*"
+
 test rows-verdict "a row's verdict and figure" -body {
     crossings::rows $log
 } -result {{read_access {met on the schematic} {2.5 ns (at most 6) at ss}}}

@@ -2,14 +2,17 @@
 
 sram9t_16x16 is a 256-bit static RAM macro in SKY130, organised as 16 words of 16 bits, for 1.62 to 1.98 V and -20 to 85 C. Each bit is a nine-transistor cell: a cross-coupled core written through WR onto a write bitline pair, and a read port of two storage-gated NMOS on one RD-gated foot, so a read never loads the storage nodes. Each column ends in a self-shutting sense amplifier. Its latch stays coupled to the read bitlines, and its tail switch is driven by the AND of SE, DB and DB#, so the tail opens as soon as the outputs split and the low bitline stops draining.
 
-The circuit is at its first cut. Every block is transistors at schematic level, with estimated wire loads and junction areas. Nothing is drawn yet.
+One column (sixteen cells, precharge, write driver, sense amplifier, AND and output latch) is drawn in Magic and signed off on its own: DRC clean, LVS matched, extracted capacitance only. Every bench of the macro simulates that extraction in place of the column's schematic. The rest of the periphery is transistors at schematic level, with estimated wire loads outside the drawn column.
+
+![The drawn column, cut into three lengths and laid on its side: output latch, AND, sense amplifier and write driver at the left of the top band, the sixteen cells along the bands, the precharge at the right of the bottom band](doc/column.png)
 
 ## Block diagram
 
 ```
 A[3:0] --> input_latch x4 --> predecoder x2 --> row_driver x16 --> RD[15:0], WR[15:0]
 RE, WE --> input_latch x2 --> clock_gen --> RDEN, WREN ----------------^
-CLK ------------------------> clock_gen --> PCH_B, WD, SE (to 16 columns, PCH_B also to the latches)
+CLK ------------------------> clock_gen --> PCH_B, WD, SE (to 16 columns)
+                              clock_gen --> LG (to the 22 input latches)
                               clock_gen --> READ --> delay_line --> SE_IN --> clock_gen
 D[15:0] -> input_latch x16 -> D, D_B --+
                                        v
@@ -24,72 +27,95 @@ column x16: precharge, bitcell x16, write_driver, sense_amp, and3, dout_latch --
 | WE | input | 1 | Write enable. A cycle with RE and WE both high is a write |
 | D | input | 16 | Write data |
 | Q | output | 16 | Read data, held until the next read. Unknown until the first read |
-| VDD, VSS | supply | | 1.62 to 1.98 V |
+| VDD | supply | | Periphery, 1.62 to 1.98 V |
+| VDDA | supply | | The array's cells, tied to VDD in use. A rail of its own, so that the array's current can be measured apart |
+| VSS | supply | | Ground |
 
-The input latches are transparent while PCH_B is low and close when it rises, about 0.3 ns after CLK at tt.
+The input latches are transparent while LG is low. LG is a lightly loaded copy of PCH_B, so they close about 0.11 ns after CLK at tt, and A, D, RE and WE need at most 0.084 ns of hold.
+
+## Layout
+
+| Figure | Value | Budget |
+|---|---|---|
+| Cell | 3.44 x 5.16 um, 17.75 um2 | at most 20 um2 |
+| Column at its pitch | 3.44 x 135.1 um, 465 um2 (532.6 um2 as signoff measures it, with the edge rails and vias that overhang by 0.25 um) | at most 600 um2 |
+| Read bitline, extracted wiring | 21.0 fF each of RBL and RBLB | 8 fF estimated |
+| Write bitline, extracted wiring | 20.0 fF each of WBL and WBLB | 8 fF estimated |
+| Wordline across one column | WR 1.46 fF, RD 1.32 fF | 11 fF for sixteen columns estimated |
+| PCH_B, SE, WD across one column | 16.9, 4.1 and 1.0 fF | 18 fF for sixteen columns estimated |
+
+The capacitances are Magic's capacitance-only extraction of the column (`signoff extract signoff/column.toml column`, the same that the CI run simulates). The read lines are 2.6 times the estimate; their largest parts are the grounded shield and substrate (7.1 fF) and the neighbouring write line (6.3 fF). PCH_B runs the column's height from the amplifier's equalizers to the precharge, which is why its buffer in clock_gen was widened.
+
+The layout script places the kit's device generators and paints the wires between them. The bitlines run WBL, RBL, VSS, RBLB, WBLB. The amplifier's pairs, coupling gates and equalizers, the AND's two data inputs and the output latch's two detectors are mirror images about the column's centre line, and the tail sits on the axis. column_ref differs only in the two straps that tie the AND's data inputs to VDD.
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), from the run named in the last column. "CI run" is `signoff run -j 5 signoff/sram9t.toml` as `.ci/run` calls it, made on 2026-12-24 from commit ba1a9ce, on a clean clone with an empty HOME. Its verdict was SIGNOFF OPEN: every binding row that is built is met, and what failed (the six rows of the model and the self-test, which are not built) stands in signoff/pending.
+"CI run" is `bash .ci/run` on a clean clone of commit cafb4a8 with an empty HOME, made on 2026-12-24: `signoff run -j 6 signoff/column.toml`, then `signoff run -j 6 signoff/sram9t.toml`. The column's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL: every failed item but one stands in signoff/pending (the model and self-test rows, read_energy and sense_offset on the extracted column, and the amplifier fault, which cannot be caught while read_energy is missed), and the one that does not is macro_corner at sf, whose run did not finish.
 
-| Row | Limit | Result | Corners of the result | Run |
+"Extracted" means the drawn column's extraction with the other blocks as schematic; "schematic" means no block drawn.
+
+| Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| function_tt: bits wrong, whole macro, checkerboard and its inverse | 0 | 0 | tt | CI run, bench macro |
-| function: bits wrong, whole macro, words 0, 5, 10 and 15 | 0 | 0 at every corner | tt, ss, ff, sf, fs | CI run, bench macro_corner |
-| active_current: average supply current at 10 MHz | at most 60 uA | 29.0 uA | tt | CI run, bench macro |
-| standby: supply current, clock stopped | at most 3 uA | 1.29 uA at ff (tt 0.035, ss 0.028, sf 0.023, fs 0.385) | ff binds | CI run, bench macro_corner |
-| standby_stretch (stretch) | at most 0.5 uA | 1.29 uA at ff, missed, listed in signoff/pending | ff | CI run, bench macro_corner |
-| read_access: clock to valid Q | at most 6 ns | 2.37 ns at ss (tt 1.47, ff 1.22, sf 2.15, fs 1.87) | every corner | CI run, bench slice |
-| read_access_stretch (stretch) | at most 4 ns | 2.37 ns at ss, met | every corner | CI run, bench slice |
-| read_bits: bits read wrong over mismatch | 0 | 0 in each of 60 samples (20 each at tt, ss, fs) | tt, ss, fs | CI run, bench slice |
-| sense_stability: tail restarts in a read, clock held high | 0 | 0 at every corner | every corner | CI run, bench slice |
-| write_time: clock to cell settled | at most 2.5 ns | 1.03 ns at ss (tt 0.67, ff 0.54, sf 0.90, fs 0.84) | every corner | CI run, bench slice |
-| hold_snm: hold noise margin, least over mismatch | at least 200 mV | 578 mV (least of 100 samples, at -20 C) | ss at -20 and 85 C | CI run, bench snm |
-| read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 30.3 % (one column over a read of 1 and a read of 0: 485 fJ against 696 fJ) | tt | CI run, bench energy |
-| input_setup (the project's own row, no bound) | none | +0.015 ns at sf (tt -0.061, ss -0.014, ff -0.067, fs -0.120) | every corner | CI run, bench input_timing |
-| input_hold (the project's own row, no bound) | none | 0.362 ns at ss (tt 0.243, ff 0.187, sf 0.329, fs 0.263), listed in signoff/pending | every corner | CI run, bench input_timing |
+| function (column configuration): bits wrong, drawn column alone | 0 | 0 at tt, ss, ff, sf and fs | extracted | CI run, bench column |
+| function_tt: bits wrong, whole macro, checkerboard and its inverse | 0 | 0 | extracted | CI run, bench macro |
+| function: bits wrong, whole macro, words 0, 5, 10 and 15 | 0 | 0 at tt, ss, ff and fs; sf did not finish in CI (its operating point, see below); 0 at sf outside CI | extracted | CI run and signoff sim macro_corner at sf, bench macro_corner |
+| active_current: average supply current at 10 MHz | at most 60 uA | 46.5 uA | extracted | CI run, bench macro |
+| standby: supply current, clock stopped | at most 3 uA | 0.060 uA at ff (array 0.001, periphery 0.059); tt 0.026, ss 0.023, fs 0.041 | extracted | CI run, bench macro_corner |
+| standby_stretch (stretch) | at most 0.5 uA | 0.060 uA at ff, met | extracted | CI run, bench macro_corner |
+| read_access: clock to valid Q | at most 6 ns | 2.69 ns at ss (tt 1.74, ff 1.39, sf 2.44, fs 2.17) | extracted | CI run, bench slice |
+| read_access_stretch (stretch) | at most 4 ns | 2.69 ns at ss, met | extracted | CI run, bench slice |
+| read_bits: bits read wrong over mismatch | 0 | 0 in each of 60 samples (20 each at tt, ss, fs) | extracted | CI run, bench slice |
+| sense_stability: tail restarts in a read, clock held high | 0 | 0 at every corner | extracted | CI run, bench slice |
+| write_time: clock to cell settled | at most 2.5 ns | 1.31 ns at ss (tt 0.83, ff 0.67, sf 1.13, fs 1.03) | extracted | CI run, bench slice |
+| hold_snm: hold noise margin, least over mismatch | at least 200 mV | 578 mV (least of 100 samples, at -20 C) | schematic (the cell alone) | CI run, bench snm |
+| read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 15.7 % (759 fJ against 901 fJ), missed, listed in signoff/pending; 28.9 % on the schematic | extracted, both paths | CI run, bench energy |
+| input_setup (own row) | at most 0.5 ns | 0.191 ns at sf (tt 0.101, ss 0.178, ff 0.073, fs 0.079) | extracted | CI run, bench input_timing |
+| input_hold (own row) | at most 0.1 ns | 0.084 ns at sf (tt 0.031, ss 0.071, ff 0.016, fs 0.005) | extracted | CI run, bench input_timing |
+| sense_offset (own row): offset sigma, 50 samples at fs | at most 15 mV | 19.1 mV, missed, listed in signoff/pending; 10.9 mV on the schematic | extracted | CI run, bench offset |
+| sense_offset_mean (own row) | within 5 mV of zero | +4.5 mV | extracted | CI run, bench offset |
+| read_split (own row): split at SE, mean less three sigma, 20 samples at fs | at least 75 mV | 98.0 mV (mean 114.6, sigma 5.6) | extracted | CI run, bench slice |
 | model_access, bist_bench, bist_reset, bist_routing, bist_setup, bist_hold | | not built yet, listed in signoff/pending | | |
 
-The planted fault (tests/faults/amp_tail_on_se.patch, the amplifier's tail driven by SE alone) is caught by the energy bench in the same CI run: its saving falls to 7.0 %.
+The read margin in sigmas at fs: the least split over the samples (106 mV) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0.
+
+The CI run's macro_corner at sf stopped at its 40-minute limit while ngspice was still looking for the operating point by gmin stepping, which failed the run. The whole-macro benches now start from their initial conditions (uic); with that change the same bench at sf gave 0 bits wrong and 0.020 uA standby (signoff sim outside CI, extracted). No clean-clone CI run has been made since that change.
+
+The crossings outside CI (ss at 85 C, ff at 1.62 V, ff at -20 C, tt at 1.62 and 1.98 V) are recorded in the crossings note (doc folder): every row they judged was met, and one whole-macro run, ff at -20 C, did not finish, with the extracted column.
+
+Planted faults, each a patch applied to a copy by signoff's faults check:
+
+| Fault | Slip | Caught by | CI run |
+|---|---|---|---|
+| tests/faults/amp_tail_on_se.patch | The product column's AND left on the reference's VDD straps, in the layout and the netlist alike | read_energy | Not caught: read_energy is missed without the fault (listed in signoff/pending) |
+| tests/faults/rbl_via_missing.patch | The via from RBL down to the amplifier left out of the layout | LVS of the column | Caught: LVS fails on the copy |
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of the project's kind. The first writes a checkerboard and its inverse into the whole macro and reads them back at typical (about 30 CPU-minutes and 3.0 GB). The second runs the project's own tests.
+Two commands do all the set-up on a fresh machine of the project's kind. The first writes a checkerboard and its inverse into the whole macro, with the drawn column extracted, and reads them back at typical (about 80 CPU-minutes and 3.3 GB). The second runs the project's own tests.
 
 ```
 make bench BENCH=macro CORNER=tt
 make test
 ```
 
-`bash .ci/run` does what CI does: it installs Tcl, make and GNU time, types out the generated files again and checks that they match the committed ones, builds every netlist from the xschem schematics, runs `make test`, runs the whole sign-off and prints the pending list.
+`bash .ci/run` does what CI does: it installs Tcl, make and GNU time, types out the bench stimulus again and checks that it matches the committed files, builds every netlist from the xschem schematics and the column's layout from its script, runs `make test`, runs the sign-off of the column and of the macro, and prints the pending list. `make crossings` runs the crossings, and `make plots` draws doc/column.png from the layout.
 
-`signoff` is a required tool that this repository does not contain. It is installed on the project's machines and judges every bench against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. Today the run ends in `SIGNOFF OPEN`, because the model, the self-test and the layout are still to come. Everything that is not met or not built stands in `signoff/pending` with its reason.
+`signoff` is a required tool that this repository does not contain. It is installed on the project's machines and judges every bench against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. Everything that is not met or not built stands in `signoff/pending` with its reason.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| xschem/src/*.tcl | Leaf block descriptions, with the reason for each size beside the device |
-| xschem/*.sch | Leaf schematics, typed out from those descriptions by xschem/mksch.tcl |
-| netlist/column.spice, netlist/sram9t_16x16.spice | Column and top, typed out by netlist/mktop.tcl |
-| netlist/wires.spice | Estimated wire loads, with the estimate beside each |
+| xschem/*.sch | Leaf schematics, drawn in xschem, with the reason for each size beside the device |
+| netlist/column.spice, netlist/sram9t_16x16.spice | Column (and its reference form) and top, written by hand |
+| netlist/wires.spice | Wire loads outside the drawn column, with the estimate or extracted figure beside each |
+| layout/column.tcl | Magic script that draws column and column_ref |
 | benches/*.sp | ngspice testbenches, one a bench |
-| benches/*.tcl | Measurements of the benches, and benches/mkstim.tcl, which types out the input sequences |
-| signoff/ | Sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | The project's tests of its own measurements, with their inputs in tests/cases, and the planted fault in tests/faults |
-| doc/ | Design review, failures met on the way, and the self-test interface |
+| benches/*.tcl | Measurements of the benches, the command benches (input_timing, offset), the inner-net helper, and benches/mkstim.tcl, which types out the stimulus |
+| signoff/ | The two configurations, the copies of the locked limits, and the pending list |
+| tests/ | The project's tests of its own measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | Design review, failures met on the way, crossings, the self-test interface, and the layout picture with its script |
 
 ## Measured cost
 
-One run of each bench at tt on this machine (8 cores, 24 GB), measured with GNU time around `signoff sim signoff/sram9t.toml BENCH --corner tt --samples 0`, the six benches at once, on 2026-12-24 from commit ba1a9ce. Times are user and system CPU seconds of the single ngspice thread and its post script.
-
-| Bench | Runs in CI | CPU of one run at tt | Peak memory | Architecture's budget a run |
-|---|---|---|---|---|
-| macro | 1 | 1776 s (29.6 min) | 3.0 GB | 30 min: met |
-| macro_corner | 5 | 669 s (11.1 min) | 3.0 GB | 10 min: over |
-| slice | 65 (5 corners and 60 mismatch samples) | 54.3 s | 0.59 GB | 40 s: over |
-| snm | 100 (50 samples at each temperature) | 2.5 s | 0.10 GB | 6 s: met |
-| energy | 2 (the bench and the planted fault) | 10.1 s | 0.44 GB | 2 min: met |
-| input_timing | 5 | 130 s | 0.75 GB | none set (the project's own bench) |
-
-macro_corner and slice take longer than their budgets, and this is listed in signoff/pending (bench_cost). The whole of `.ci/run` on a clean clone of ba1a9ce took 37 minutes of wall time (2220 s, of which `signoff run -j 5` took 2212 s), with a peak of 3.0 GB in any one process. A later clean-clone run, from commit bfd7437, whose changes since ba1a9ce touch only the README, the design review and the pending list, printed the same figures and took 27 minutes (1644 s, of which `signoff run -j 5` took 1640 s).
+The CI run from commit cafb4a8 took 80 minutes of wall time (4822 s: the column's configuration 73 s, the macro's 4737 s), with at most 3.3 GB in one process. Its first 20 minutes ran beside the crossings run on the same machine, so the figures are high. The whole-macro run took about 77 CPU-minutes with sixteen extracted columns (30 were measured for the schematic), the input timing bench 4 to 15 minutes a corner, the offset bench about 20 s a sample, and the slice about 55 s a run at tt. CI does not meet its 30-minute aim, and this is listed in signoff/pending (bench_cost).

@@ -44,7 +44,7 @@ Fix: all three are pfet_01v8_hvt, widened for the edge they carry (PCH_B driver 
 
 ## Input hold of 0.36 ns
 The input latches closed on PCH_B, which carries 16 columns and rises 0.45 ns after CLK at ss, so A, D and WE had to be held 0.36 ns.
-Fix: the latches close on LG, a copy of PCH_B taken one stage after clock_gen's NOR through a 20 um hvt inverter that drives the 22 latches alone, and each latch's gate inverter is 0.84 um so that the input stage shuts soon after G rises. LG rises 0.12 ns after CLK at tt and 0.20 ns at ss. A first sizing (10 um inverter, 3 um NOR pull-down, 0.42 um latch inverter) left hold at 0.109 ns at ss; a second (14 um, 4 um, 0.84 um) left 0.097 ns at sf, too close to the 0.1 ns bound.
+Fix: the latches close on LG, a copy of PCH_B taken one stage after clock_gen's NOR through a 20 um hvt inverter that drives the 22 latches alone, and each latch's gate inverter is 0.84 um so that the input stage shuts soon after G rises. In the CI run from commit cafb4a8 on the extracted column LG rises 0.11 ns after CLK at tt and 0.18 ns at ss, and hold is at most 0.084 ns (sf). A first sizing (10 um inverter, 3 um NOR pull-down, 0.42 um latch inverter) left hold at 0.109 ns at ss; a second (14 um, 4 um, 0.84 um) left 0.097 ns at sf, too close to the 0.1 ns bound.
 
 ## Offset bench drove the read lines while the amplifier sensed
 The first offset bench held RBL and RBLB through 3 kohm kit resistors from their sources for the whole read. The sources fought the latch as it drained its low side, which cut its gain, and the turnover point (-16 mV at fs without mismatch) moved with the orientation of a single off equalizer.
@@ -89,3 +89,7 @@ Fix: the start state is written one row at a time, as the macro writes.
 ## Initial conditions two levels down
 signoff renames an inner net of the drawn column in a deck (xcolumn.xcell0.q to xcolumn.xcell0_q), but not one a level further down, so the whole-macro benches' .ic lines on xmacro.xcolumn0.xcell0.q stopped ngspice.
 Fix: benches/mkstim.tcl types the start state out in the extracted names through the nets helper.
+
+## Whole-macro operating point at sf
+In the clean-clone CI run from commit cafb4a8, the macro_corner run at sf (1.62 V, -20 C) never left its operating point: ngspice fell back to dynamic gmin stepping on the macro with its sixteen extracted columns and was stopped at the bench's 40-minute limit. The other corners found their operating point at once.
+Fix: the whole-macro benches start from their initial conditions with uic, which the cells and output latches already have. The same bench at sf then ran in 12 CPU-minutes with 0 bits wrong and 0.020 uA standby (signoff sim macro_corner at sf, outside CI). macro_corner's limit is now 90 minutes.
