@@ -16,8 +16,8 @@ proc slice::cells {form} {
 proc slice::se_split {table rows vdd} {
     set times [waves::column $table time]
     set strobe [waves::column $table v(se)]
-    set db [waves::column $table v(rbl)]
-    set dbb [waves::column $table v(rblb)]
+    set rbl [waves::column $table v(rbl)]
+    set rblb [waves::column $table v(rblb)]
     set least ""
     foreach row $rows {
         lassign $row op - - rise fall
@@ -29,7 +29,7 @@ proc slice::se_split {table rows vdd} {
             error "SE never rises in the read at $rise ns"
         }
         set at [lindex $edges 0]
-        set split [expr {abs([waves::value_at $times $db $at] - [waves::value_at $times $dbb $at]) * 1e3}]
+        set split [expr {abs([waves::value_at $times $rbl $at] - [waves::value_at $times $rblb $at]) * 1e3}]
         set least [expr {$least eq "" ? $split : min($least, $split)}]
     }
     return $least
