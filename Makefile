@@ -10,7 +10,7 @@ BENCH ?= slice
 # then the condition that differs from that corner's own
 CROSSINGS := ss:temp=85 ff:vdd=1.62 ff:temp=-20 tt:vdd=1.62 tt:vdd=1.98
 
-.PHONY: all netlists layout bench check test crossings plots clean
+.PHONY: all netlists layout bench check test crossings plots flow clean
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -51,7 +51,37 @@ crossings: netlists layout
 	done; wait
 	tclsh benches/crossings.tcl build/crossings
 
-plots: doc/column.png
+# The datasheet's curves, each from signoff sim runs named BENCH_CORNER;
+# make -j2 plots runs two at once
+PLOT_CORNERS := tt ss ff sf fs
+# The self-test through the kit's stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/run.tcl build/flow
+
+plots: doc/column.png doc/read_tt.png doc/energy_tt.png doc/butterfly_ss.png doc/access_corners.png
+
+# A missed row ends signoff sim with 1, so the run stands if its measure
+# wrote its figures; plots.tcl checks the data against them
+plot_bench = $(firstword $(subst _, ,$*))
+plot_corner = $(lastword $(subst _, ,$*))
+build/plots/%/done: $(NETLISTS) build/layout/column.gds $(wildcard benches/*.sp benches/*.tcl netlist/*.spice)
+	@mkdir -p build/plots
+	signoff sim signoff/sram9t.toml $(plot_bench) --corner $(plot_corner) --samples 0 \
+	    --out build/plots/$* > build/plots/$*.log 2>&1; \
+	    test -s build/plots/$*/spec/$(plot_bench)/$(plot_corner)/post.log
+	touch $@
+
+doc/read_tt.png: build/plots/slice_tt/done doc/plots.tcl
+	tclsh doc/plots.tcl read $@ build/plots/slice_tt
+
+doc/energy_tt.png: build/plots/energy_tt/done doc/plots.tcl
+	tclsh doc/plots.tcl energy $@ build/plots/energy_tt
+
+doc/butterfly_ss.png: build/plots/snm_ss/done doc/plots.tcl
+	tclsh doc/plots.tcl butterfly $@ build/plots/snm_ss
+
+doc/access_corners.png: $(PLOT_CORNERS:%=build/plots/slice_%/done) doc/crossings.md doc/plots.tcl
+	tclsh doc/plots.tcl access $@ doc/crossings.md $(PLOT_CORNERS:%=build/plots/slice_%)
 
 doc/column.png: build/layout/column.gds doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py build/layout/column.gds $@

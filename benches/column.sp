@@ -69,7 +69,8 @@ Xgate VSS WL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=15
 
 .save v(Q) v(SE) v(RBL) v(RBLB) v(PCH_B)
 .tran 50p {tstop} 0 0.5n
-.option method=gear
+* KLU solves the large extracted matrices about twice as fast as Sparse 1.3
+.option method=gear klu
 .control
 run
 set wr_singlescale

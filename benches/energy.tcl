@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] waves.tcl]
 namespace eval energy {
     variable expected {1 0}   ;# data of the reads, in bench order
     variable paths {self ref}
-    variable writes 2         ;# cycles that set the start state, ahead of the reads
+    variable writes 17        ;# cycles that set the start state, ahead of the measured reads
 }
 
 # Every vector that the measurement reads must hold finite numbers, since

@@ -255,7 +255,7 @@ proc timing::deck {header netlist root vdd} {
     for {set column 0} {$column < $columns} {incr column} {
         lappend lines ".ic v([nets::inner $form xcolumn$column.xout.lq])={vdd} v([nets::inner $form xcolumn$column.xout.lqb])=0"
     }
-    lappend lines "" ".option method=gear" ".end"
+    lappend lines "" ".option method=gear klu" ".end"
     return [join $lines \n]\n
 }
 

@@ -9,7 +9,8 @@
 * -20 C the operating point of the whole macro with its extracted columns
 * was still in gmin stepping after 40 minutes.
 .tran 50p {tstop} 0 5n uic
-.option method=gear
+* KLU solves the large extracted matrices about twice as fast as Sparse 1.3
+.option method=gear klu
 .control
 run
 set wr_singlescale

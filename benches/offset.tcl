@@ -96,7 +96,7 @@ proc offset::deck {header netlist root vdd form} {
         lappend lines [format ".ic v(%s)=%s v(%s)=%s" [nets::inner $form xcolumn.xcell$row.q] [expr {$high ? "{vdd}" : 0}] \
             [nets::inner $form xcolumn.xcell$row.qb] [expr {$high ? 0 : "{vdd}"}]]
     }
-    lappend lines "" ".option method=gear" ".end"
+    lappend lines "" ".option method=gear klu" ".end"
     return [join $lines \n]\n
 }
 

@@ -1,6 +1,6 @@
 # Crossings
 
-We ran the slice, whole-macro corner and hold-margin benches once at the crossings of the specification's ranges that the locked corners do not reach. `make crossings` runs them (each crossing in folders of its own under build/crossings) and `tclsh benches/crossings.tcl build/crossings` prints every figure. The run recorded here was made on 2026-12-24 from the circuit of commit 492619b, with the drawn column extracted (capacitance only) and every other block as schematic. slice and macro_corner ran without mismatch; snm ran its 50 fixed-seed samples at each temperature it was given.
+The slice, whole-macro corner and hold-margin benches ran once at the crossings of the specification's ranges that the locked corners do not reach. `make crossings` runs them (each crossing in folders of its own under build/crossings) and `tclsh benches/crossings.tcl build/crossings` prints every figure. The run recorded here was made on 2026-12-24 from the circuit of commit 492619b, with the drawn column extracted (capacitance only) and every other block as schematic. slice and macro_corner ran without mismatch; snm ran its 50 fixed-seed samples at each temperature it was given.
 
 | Crossing | Condition | Why |
 |---|---|---|
@@ -18,7 +18,7 @@ Every row that the crossings could judge was met. Access and write times are in 
 |---|---|---|---|---|---|---|---|---|---|
 | ss-temp_85 | 0 | 2.618 | 1.273 | 0 | 0.033 (-0.007, 0.039) | 138 | 0.648 | 0.159 | 592 |
 | ff-vdd_1p62 | 0 | 1.900 | 0.913 | 0 | 0.050 (-0.001, 0.052) | 157 | 0.715 | 0.123 | 559 (at -20 and 85 C) |
-| ff-temp_-20 | not run | 1.266 | 0.639 | 0 | not run | 288 | 0.757 | 0.075 | 668 |
+| ff-temp_-20 | 0 | 1.266 | 0.639 | 0 | 0.024 (-0.003, 0.026) | 288 | 0.757 | 0.075 | 668 |
 | tt-vdd_1p62 | 0 | 2.165 | 1.028 | 0 | 0.025 (-0.006, 0.031) | 213 | 0.614 | 0.141 | 570 (at -20 and 85 C) |
 | tt-vdd_1p98 | 0 | 1.481 | 0.711 | 0 | 0.028 (-0.004, 0.032) | 232 | 0.787 | 0.091 | 669 (at -20 and 85 C) |
 
@@ -26,7 +26,7 @@ Each slice read its six reads right (bit_errors 0), with one RD pulse and one SE
 
 ## What was not run
 
-- The macro_corner run of ff-temp_-20 was stopped after 34 CPU-minutes, because it and the CI run that had started beside it would have passed the machine's 24 GB. Its function and standby figures are missing. Its slice finished, and the figures above are those that the slice's own measure printed from that run's waveforms.
+- The first macro_corner run of ff-temp_-20 was stopped after 34 CPU-minutes, because it and the CI run that had started beside it would have passed the machine's 24 GB. It ran again later on the same circuit, started from its initial conditions (uic) and solved with KLU as the whole-macro benches now are: `signoff sim signoff/sram9t.toml macro_corner --corner ff --at temp=-20 --samples 0`, about 13 CPU-minutes, 0 bits wrong, standby 0.024 uA. Its log is build/crossings/ff-temp_-20-macro.log, which the summary reads with the others.
 - No crossing ran the mismatch run of the slice, the energy, offset or input timing benches.
 
 ## Notes

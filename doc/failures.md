@@ -11,7 +11,7 @@ DB and RBL were joined by one always-on PMOS, which cannot carry a node below it
 Fix: each side is joined by an always-on transmission gate (PMOS gate at VSS, NMOS gate at VDD).
 
 ## Output latch never set
-With a standard-Vt PMOS of 1.5/0.25 um against a 0.42/0.5 um NMOS, the skewed input inverters of dout_latch switched near 0.82 V at tt and 0.63 V at sf, below where the low side stops, so Q never moved. The kit's pfet_01v8 has a threshold near 1 V, far higher than we had assumed.
+With a standard-Vt PMOS of 1.5/0.25 um against a 0.42/0.5 um NMOS, the skewed input inverters of dout_latch switched near 0.82 V at tt and 0.63 V at sf, below where the low side stops, so Q never moved. The kit's pfet_01v8 has a threshold near 1 V, far higher than the first sizing assumed.
 Fix: each input is a detector with an lvt PMOS (3.0/0.35 um) against a long NMOS, gated by EN through an hvt header so that the lvt device leaks nothing in standby, and the latch is a NOR set-reset pair.
 
 ## Model bin missing for a short lvt PMOS
@@ -93,3 +93,40 @@ Fix: benches/mkstim.tcl types the start state out in the extracted names through
 ## Whole-macro operating point at sf
 In the clean-clone CI run from commit cafb4a8, the macro_corner run at sf (1.62 V, -20 C) never left its operating point: ngspice fell back to dynamic gmin stepping on the macro with its sixteen extracted columns and was stopped at the bench's 40-minute limit. The other corners found their operating point at once.
 Fix: the whole-macro benches start from their initial conditions with uic, which the cells and output latches already have. The same bench at sf then ran in 12 CPU-minutes with 0 bits wrong and 0.020 uA standby (signoff sim macro_corner at sf, outside CI). macro_corner's limit is now 90 minutes.
+
+## Read energy taken from the operating point's start state
+The energy bench wrote rows 0 and 15 only, and left rows 1 to 14 and both output latches in whatever state ngspice's operating point gave them. With the drawn column, Sparse 1.3 and KLU found different operating points (KLU's after gmin stepping held every unwritten cell and both Q at about 0.7 to 1.6 V), and the saving came out at 15.7 % with one solver and 22.9 % with the other, each steady under tighter tolerances (signoff sim energy at tt, reltol 1e-5 and a 20 ps step). Most of the gap was the first read turning one path's Q over and not the other's. read_energy was listed as missed on the figure from Sparse.
+Fix: the bench writes every row, one row a cycle, and reads row 15 once before the measured reads, so each measured read turns Q over in both paths. The two solvers then agree: 22.1 % with Sparse and 22.2 % with KLU (signoff sim energy at tt, extracted column and column_ref). The benches use KLU, which solves the whole macro's matrix in less than half of Sparse's time (macro_corner at tt: 8.5 against 19.1 minutes, the same figures).
+
+## Amplifier fit of the model at ss
+The model bench fits the amplifier's SE-to-Q delay as a fixed part plus a time constant times the logarithm of the split, from two runs at 0.6 and 1.5 times the nominal split. At ss the run with the larger split (489 mV) was slower than the one with the smaller (218 mV), 1.40 against 1.38 ns, so the fitted time constant came out negative and the bench stopped.
+Cause: at ss, and for Q falling at sf, the SE-to-Q delay is set by the AND and the output latch, not by the latch's regeneration.
+Fix: a fit that is flat within 5 % gives a time constant of zero and the mean delay; a fit that is truly reversed still fails the bench.
+
+## Model block deck at sf
+The model bench's block deck at sf was still in gmin stepping for its operating point at the bench's 10-minute limit.
+Fix: the deck starts from its initial conditions (uic), with 4 ns before the first edge and the bitlines set to VDD, and uses KLU.
+
+## Model fault candidates that only a mismatch row saw
+The first candidates for the circuit fault that moves a model figure were delay-line slips. Firing stages at the kit's minimum length cut the split at SE to 1.2 mV at tt, yet the nominal read stayed right and got faster (1.62 ns), so only the mismatch row would have caught it, and faults never aim at a mismatch row. Pulse-width stages at minimum length kept SE below half the supply, so the slice's measure failed and the row read as not measured rather than missed.
+Fix: the planted fault is clock_gen's WD pull-up drawn at a tenth of its width, which moves write_time from 1.31 to 4.42 ns at ss on the slice and the model's write time from 1.28 to 4.12 ns.
+
+## Self-test compare straight from Q
+The first self-test compared the sixteen bits of Q in the cycle of the read, and missed setup by 0.24 ns at the slow corner: after the 6 ns access bound the compare had 2 ns, and its or4 alone took 1.12 ns.
+Fix: Q is registered one edge after the read and compared in the cycle after that, so a run takes 162 cycles.
+
+## Derate lost after synthesis
+The stock flow's write_sdc drops set_timing_derate, and each step reads the written SDC, so the 5 % derate held only at the first step.
+Fix: the flow's hooks before floorplan, global placement, resizing, the clock tree, global routing and the final report source the committed SDC again.
+
+## Half-cycle paths to the macro's pins at the slow corner
+The falling-edge launch of A, D, RE and WE missed setup by 0.46 ns at the slow corner: the budgets counted from the ideal clock source, so the 0.7 ns clock tree came out of the 3 ns low phase. With the budgets taken from the built tree, the placer's choice of a delay cell (0.46 ns) as port buffer still left -0.02 ns.
+Fix: the SDC times the ports against the built tree once it exists, the flow skips timing repair straight after the tree, and the port buffers are sky130_fd_sc_hd__buf_2. Setup slack is then +0.091 ns at the slow corner.
+
+## Per-corner slack report
+The flow's last hook asked OpenSTA for report_worst_slack -corner, which this version does not have, and the report was empty.
+Fix: sta::worst_slack_scene for each corner.
+
+## Icarus quirks in the self-test bench
+$isunknown over a concatenation counted 60 unknown bits in a run whose every signal printed known, and a case statement on strings and an identifier named before (a SystemVerilog keyword) did not compile.
+Fix: each signal is checked with its own $isunknown, string choices are if/else chains, and the identifier is renamed.
