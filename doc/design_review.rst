@@ -79,13 +79,13 @@ In this first table every result is from the schematic with estimated wire loads
      - The self-test had no defined interface, so a tester could read PASS before the test ended.
      - Breaks the self-test's use
      - Not built yet. The port table with CLK, RESET_N, TEST, DONE, PASS and FAIL_ADDR, and the rule that PASS is low until DONE, are fixed in the self-test interface note.
-     - The self-test's bench, when it is built. Listed in signoff/pending.
-     - Not built.
+     - The self-test's bench (bist_bench) and reset test (bist_reset).
+     - Met. CI run of commit e6042b9: PASS stays low until DONE in every case of the bench, and FAIL_ADDR names the address that March C-'s order predicts for each fault.
 
 Findings on the first circuit and the revised plan
 --------------------------------------------------
 
-The first circuit was read as a designer reads it, and the revised plan by two readers who looked for faults between its parts (R9 to R22). Results below come from the clean-clone CI run of this circuit (commit cafb4a8, 2026-12-24), with the drawn column extracted in every bench of the macro's configuration and every other block as schematic, unless another run is named.
+The first circuit was read as a designer reads it, and the revised plan by two readers who looked for faults between its parts (R9 to R22). Results below come from the clean-clone CI run of commit e6042b9 (2026-12-24), with the drawn column extracted in every bench of the macro's configuration and every other block as schematic, unless another run is named; the circuit is the same as that of the CI run of commit cafb4a8 before it, whose figures were the same except where named.
 
 .. list-table::
    :header-rows: 1
@@ -126,13 +126,13 @@ The first circuit was read as a designer reads it, and the revised plan by two r
      - CI's aim
      - The whole-macro benches take a 5 ns maximum step, the slice a 2 ns one in its 2 us hold, and the macro bench runs first.
      - CI's wall time and each bench's cost in the README.
-     - Not met. The CI run took 80 minutes of wall time (4822 s), with the first 20 minutes beside the crossings run on the same machine; the whole-macro run alone took about 77 CPU-minutes on the extracted columns, and macro_corner at sf did not finish (see the failures note on its operating point). Listed in signoff/pending as bench_cost.
+     - Not met. The CI run took 43 minutes of wall time; the whole-macro run at tt alone took 37 minutes with KLU (77 with Sparse 1.3 in the CI run of commit cafb4a8, where macro_corner at sf also stuck in its operating point until the benches started from their initial conditions). Listed in signoff/pending as bench_cost.
    * - R14
      - Zero errors in twenty samples showed no read margin.
      - Read margin not shown
      - An offset bench finds the split at which Q turns over on the column's own ports, over 50 samples at fs. read_split holds the split at SE at fs to mean less three sigma of at least 75 mV.
      - sense_offset, sense_offset_mean, read_split.
-     - Partly met. CI run, extracted column: read_split 98.0 mV at fs (mean 114.6, sigma 5.6 mV over 20 samples; at least 75); sense_offset_mean +4.5 mV (within 5); sense_offset sigma 19.1 mV over 50 samples against at most 15 mV, missed and listed in signoff/pending.
+     - Partly met. CI run, extracted column: read_split 98.0 mV at fs (mean 114.6, sigma 5.5 mV over 20 samples; at least 75); sense_offset_mean +4.5 mV (within 5); sense_offset sigma 19.1 mV over 50 samples against at most 15 mV, missed and listed in signoff/pending.
    * - R15
      - LG was neither light nor of PCH_B's polarity where the plan took it.
      - Breaks the own hold row
@@ -148,27 +148,27 @@ The first circuit was read as a designer reads it, and the revised plan by two r
    * - R17
      - The model's hold check and the self-test's flops race in Icarus.
      - Breaks bist_bench or hides a fault
-     - Not built yet (the model and the self-test come next).
-     - bist_bench, bist_setup, bist_hold.
-     - Not built; listed in signoff/pending.
+     - The self-test launches A, D, RE and WE from falling-edge flops through its multiplexer, so its hold margin is the high phase; its state machine and compare stay on the rising edge. The model records each CLK edge's time before it compares any input, and catches an input that moves in the same time step as the edge whichever order Icarus runs them in. A bench case moves A 0.05 ns after a read's edge.
+     - bist_bench, with that case; bist_setup and bist_hold in the flow.
+     - Met. CI run: the hold case gives an unknown Q and a failing run, as predicted (bist_bench 0 failures of 9 cases); flow slack +0.091 ns setup and +0.039 ns hold at the slow corner with a 5 % derate.
    * - R18
      - The CI budget did not add up once the new benches land.
      - CI's aim
-     - As R13; command benches hold one interactive ngspice each (input_timing, offset).
+     - As R13; command benches hold one interactive ngspice each (input_timing, offset, and the model bench's block runs); the benches solve with KLU.
      - CI's wall time and each bench's cost in the README.
-     - See R13.
+     - See R13. CI run: the model bench 2 min a corner, bist 1.5 min, bist_flow 3.4 min, offset 21 to 54 s a sample.
    * - R19
      - Nothing measured the drawn amplifier's built-in offset.
      - A read margin that passes every row and fails on silicon
      - The offset bench drives the extracted column's own RBL and RBLB through kit switches that let go before SE, and its mean is an own row. On the schematic the whole read path turned over at +43 mV because both output detectors fired near balance; they are now interlocked and buffered.
      - sense_offset_mean and sense_offset on the extracted column.
-     - Partly met. CI run: mean +4.5 mV over 50 samples at fs (met); sigma 19.1 mV (missed, listed). On the schematic the same bench gave -2.8 and 10.9 mV. The extraction shows DBB 1.19 fF to the tail and DB 0.40 fF to an output-latch node where its mirror has 0.11 fF.
+     - Partly met. CI run: mean +4.5 mV over 50 samples at fs (met); sigma 19.1 mV (missed, listed with three attempts). On the schematic the same bench gave -2.8 and 10.9 mV. 45 samples have a sigma of 11.8 mV and five sit near -40 mV; resizing devices on the extracted netlist moved which samples fall in that group, which points to a race between the output latch's detectors and the pair's regeneration (signoff/pending).
    * - R20
      - The planted amplifier fault stopped reaching the simulation once the column was drawn.
      - Breaks CI's fault check
      - The fault patches the layout script and the netlist alike (the product column's AND left on the reference's VDD straps) and rebuilds the layout. Benches that a layout fault reruns set their start state by write cycles and judge ports only (column, energy). A planted layout fault (the via from RBL down to the amplifier left out) aims at the column's LVS.
      - The faults checks of both configurations.
-     - Partly met. CI run: the layout fault is caught by the column configuration's LVS (SIGNOFF PASS for the column). The amplifier fault reaches the extracted simulation, but read_energy is itself missed on the extracted column (15.7 %), so it cannot catch anything; listed in signoff/pending.
+     - Met. CI run: the layout fault is caught by the column configuration's LVS (SIGNOFF PASS for the column), and the amplifier fault by read_energy on the extracted column (0 % with the fault, 22.2 % without). The energy bench now writes every row and sets both Q by a read before it measures, since a start state left to the operating point gave 15.7 % with one solver and 22.9 % with the other.
    * - R21
      - Command benches named the column's inner nets as the schematic does.
      - Breaks CI or judges the schematic silently
@@ -178,9 +178,9 @@ The first circuit was read as a designer reads it, and the revised plan by two r
    * - R22
      - The self-test bench has no model parameters of its own.
      - Breaks bist_bench and bist_reset
-     - Not built yet.
-     - bist_bench, bist_reset.
-     - Not built; listed in signoff/pending.
+     - The self-test bench lists the model's blocks in its cells and first runs the model bench's characterisation at typical (benches/model.tcl params) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the model stops without its parameter file.
+     - bist_bench, bist_reset; the model's tests of a missing or garbled file.
+     - Met. CI run: bist_bench 0 failures, bist_reset 0 unknown outputs, on parameters made in the same run.
 
 Open points of the first circuit
 --------------------------------
@@ -196,7 +196,8 @@ The first circuit meets every binding row that it measures, but it departs from 
 Open points of this circuit
 ---------------------------
 
-- read_energy is missed on the extracted column: 15.7 % at tt against 20 % (CI run). The low side stops near the AND's threshold, and while SE is high the AND's NAND conducts, so the self-shutting path spends more than the reference during the read. Three attempts are recorded in signoff/pending.
-- sense_offset's sigma is 19.1 mV on the extracted column against 15 mV (CI run). The coupling around DB and DBB is not balanced in the layout.
+- sense_offset's sigma is 19.1 mV on the extracted column against 15 mV (CI run), carried by five of fifty samples near -40 mV. The fix left is to open the output latch only once the pair has regenerated, a new stage in the column and its layout.
+- The self-shutting path's low read line stops near the AND's threshold (0.71 V at tt), where the AND conducts while SE is high, so the saving is 22 % against the planned 35 %.
 - PCH_B runs the column's height, 16.9 fF a column, and its buffer had to grow fourfold.
-- The whole-macro run takes about 77 CPU-minutes with the extracted columns, and CI does not meet its 30-minute aim.
+- The whole-macro run takes 37 minutes with KLU, and CI (43 minutes) does not meet its 30-minute aim.
+- The self-test's hold slack at the slow corner is +0.039 ns, on the asynchronous reset's removal check; a reset synchroniser would widen it.

@@ -4,6 +4,8 @@ sram9t_16x16 is a 256-bit static RAM macro in SKY130, organised as 16 words of 1
 
 One column (sixteen cells, precharge, write driver, sense amplifier, AND and output latch) is drawn in Magic and signed off on its own: DRC clean, LVS matched, extracted capacitance only. Every bench of the macro simulates that extraction in place of the column's schematic. The rest of the periphery is transistors at schematic level, with estimated wire loads outside the drawn column.
 
+A real-number SystemVerilog model of the macro (model/sram9t_16x16.sv) takes its parameters from block runs at each corner, and a March C- self-test (rtl/bist.sv), started from a TEST pin, returns a pass flag and the first failing address; it runs against the model in Icarus and goes through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
+
 ![The drawn column, cut into three lengths and laid on its side: output latch, AND, sense amplifier and write driver at the left of the top band, the sixteen cells along the bands, the precharge at the right of the bottom band](doc/column.png)
 
 ## Block diagram
@@ -50,17 +52,17 @@ The layout script places the kit's device generators and paints the wires betwee
 
 ## Results
 
-"CI run" is `bash .ci/run` on a clean clone of commit cafb4a8 with an empty HOME, made on 2026-12-24: `signoff run -j 6 signoff/column.toml`, then `signoff run -j 6 signoff/sram9t.toml`. The column's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL: every failed item but one stands in signoff/pending (the model and self-test rows, read_energy and sense_offset on the extracted column, and the amplifier fault, which cannot be caught while read_energy is missed), and the one that does not is macro_corner at sf, whose run did not finish.
+"CI run" is `bash .ci/run` on a clean clone of commit e6042b9 with an empty HOME, made on 2026-12-24: `signoff run -j 6 signoff/column.toml`, then `signoff run -j 6 signoff/sram9t.toml`. The column's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN: every item passed but sense_offset, which stands in signoff/pending with its three recorded attempts. The run exited 0.
 
-"Extracted" means the drawn column's extraction with the other blocks as schematic; "schematic" means no block drawn.
+"Extracted" means the drawn column's extraction with the other blocks as schematic (signoff's table says "on the schematic" for these rows, since the other blocks are schematic); "schematic" means no block drawn; "model" means the real-number model.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
 | function (column configuration): bits wrong, drawn column alone | 0 | 0 at tt, ss, ff, sf and fs | extracted | CI run, bench column |
 | function_tt: bits wrong, whole macro, checkerboard and its inverse | 0 | 0 | extracted | CI run, bench macro |
-| function: bits wrong, whole macro, words 0, 5, 10 and 15 | 0 | 0 at tt, ss, ff and fs; sf did not finish in CI (its operating point, see below); 0 at sf outside CI | extracted | CI run and signoff sim macro_corner at sf, bench macro_corner |
+| function: bits wrong, whole macro, words 0, 5, 10 and 15 | 0 | 0 at tt, ss, ff, sf and fs | extracted | CI run, bench macro_corner |
 | active_current: average supply current at 10 MHz | at most 60 uA | 46.5 uA | extracted | CI run, bench macro |
-| standby: supply current, clock stopped | at most 3 uA | 0.060 uA at ff (array 0.001, periphery 0.059); tt 0.026, ss 0.023, fs 0.041 | extracted | CI run, bench macro_corner |
+| standby: supply current, clock stopped | at most 3 uA | 0.060 uA at ff (array 0.001, periphery 0.059); tt 0.026, ss 0.023, sf 0.020, fs 0.041 | extracted | CI run, bench macro_corner |
 | standby_stretch (stretch) | at most 0.5 uA | 0.060 uA at ff, met | extracted | CI run, bench macro_corner |
 | read_access: clock to valid Q | at most 6 ns | 2.69 ns at ss (tt 1.74, ff 1.39, sf 2.44, fs 2.17) | extracted | CI run, bench slice |
 | read_access_stretch (stretch) | at most 4 ns | 2.69 ns at ss, met | extracted | CI run, bench slice |
@@ -68,37 +70,44 @@ The layout script places the kit's device generators and paints the wires betwee
 | sense_stability: tail restarts in a read, clock held high | 0 | 0 at every corner | extracted | CI run, bench slice |
 | write_time: clock to cell settled | at most 2.5 ns | 1.31 ns at ss (tt 0.83, ff 0.67, sf 1.13, fs 1.03) | extracted | CI run, bench slice |
 | hold_snm: hold noise margin, least over mismatch | at least 200 mV | 578 mV (least of 100 samples, at -20 C) | schematic (the cell alone) | CI run, bench snm |
-| read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 15.7 % (759 fJ against 901 fJ), missed, listed in signoff/pending; 28.9 % on the schematic | extracted, both paths | CI run, bench energy |
+| read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 22.2 % (766 fJ against 985 fJ over a read of each value and its precharge) | extracted, both paths | CI run, bench energy |
+| model_access: model against transistors, nominal read | at most 15 % | 0.77 % at ss (model 2.705 ns, transistors 2.685 ns); tt 0.11, ff 0.33, sf 0.13, fs 0.05 % | model against extracted | CI run, bench model |
+| bist_bench: failures of the self-test's bench | 0 | 0 of 9 cases | model and RTL in Icarus | CI run, bench bist |
+| bist_reset: unknown outputs from reset through a run | 0 | 0 | model and RTL in Icarus | CI run, bench bist |
+| bist_routing: routing violations | 0 | 0 | stock flow, sky130hd | CI run, bench bist_flow |
+| bist_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | +0.091 ns (slow) | stock flow, sky130hd | CI run, bench bist_flow |
+| bist_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | +0.039 ns (slow, the reset's removal check) | stock flow, sky130hd | CI run, bench bist_flow |
 | input_setup (own row) | at most 0.5 ns | 0.191 ns at sf (tt 0.101, ss 0.178, ff 0.073, fs 0.079) | extracted | CI run, bench input_timing |
 | input_hold (own row) | at most 0.1 ns | 0.084 ns at sf (tt 0.031, ss 0.071, ff 0.016, fs 0.005) | extracted | CI run, bench input_timing |
-| sense_offset (own row): offset sigma, 50 samples at fs | at most 15 mV | 19.1 mV, missed, listed in signoff/pending; 10.9 mV on the schematic | extracted | CI run, bench offset |
+| sense_offset (own row): offset sigma, 50 samples at fs | at most 15 mV | 19.1 mV, missed, listed in signoff/pending with three attempts; 10.9 mV on the schematic | extracted | CI run, bench offset |
 | sense_offset_mean (own row) | within 5 mV of zero | +4.5 mV | extracted | CI run, bench offset |
-| read_split (own row): split at SE, mean less three sigma, 20 samples at fs | at least 75 mV | 98.0 mV (mean 114.6, sigma 5.6) | extracted | CI run, bench slice |
-| model_access, bist_bench, bist_reset, bist_routing, bist_setup, bist_hold | | not built yet, listed in signoff/pending | | |
+| read_split (own row): split at SE, mean less three sigma, 20 samples at fs | at least 75 mV | 98.0 mV (mean 114.6, sigma 5.5) | extracted | CI run, bench slice |
 
-The read margin in sigmas at fs: the least split over the samples (106 mV) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0.
+The read margin in sigmas at fs: the least split over the samples (106 mV) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0. Without the five outlying offset samples (see signoff/pending), the offset sigma is 11.8 mV and the least split 9.0 sigmas.
 
-The CI run's macro_corner at sf stopped at its 40-minute limit while ngspice was still looking for the operating point by gmin stepping, which failed the run. The whole-macro benches now start from their initial conditions (uic); with that change the same bench at sf gave 0 bits wrong and 0.020 uA standby (signoff sim outside CI, extracted). No clean-clone CI run has been made since that change.
+The read_energy figure of the CI run before (commit cafb4a8, 15.7 %) came from a start state that the operating point set: the energy bench wrote only the two rows it reads and left the other cells and both output latches where ngspice's operating point put them, and Sparse 1.3 and KLU put them differently (15.7 and 22.9 %). The bench now writes every row and reads once before the measured reads, and the two solvers agree within 0.2 % (doc/failures.md).
 
-The crossings outside CI (ss at 85 C, ff at 1.62 V, ff at -20 C, tt at 1.62 and 1.98 V) are recorded in the crossings note (doc folder): every row they judged was met, and one whole-macro run, ff at -20 C, did not finish, with the extracted column.
+The crossings outside CI (ss at 85 C, ff at 1.62 V, ff at -20 C, tt at 1.62 and 1.98 V) are recorded in the crossings note (doc folder): every row that they judged was met, with the drawn column extracted.
 
-Planted faults, each a patch applied to a copy by signoff's faults check:
+Planted faults, each a patch applied to a copy by signoff's faults check (CI run: all three of the macro's configuration caught, and the column's):
 
-| Fault | Slip | Caught by | CI run |
+| Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
-| tests/faults/amp_tail_on_se.patch | The product column's AND left on the reference's VDD straps, in the layout and the netlist alike | read_energy | Not caught: read_energy is missed without the fault (listed in signoff/pending) |
-| tests/faults/rbl_via_missing.patch | The via from RBL down to the amplifier left out of the layout | LVS of the column | Caught: LVS fails on the copy |
+| tests/faults/amp_tail_on_se.patch | The product column's AND left on the reference's VDD straps, in the layout and the netlist alike | read_energy | 0 % saving at tt (signoff sim energy on a patched copy, extracted) |
+| tests/faults/wd_driver_decimal.patch | clock_gen's WD pull-up drawn 0.5 um wide instead of 5.0 um | write_time | 4.42 ns at ss against 1.31 (slice on a patched copy); the model's write time moves from 1.28 to 4.12 ns |
+| tests/faults/bist_m3_upward.patch | The self-test's fourth march element run upward instead of down | bist_bench | the coupled-pair case reports address 0 where March C- predicts 12 |
+| tests/faults/rbl_via_missing.patch | The via from RBL down to the amplifier left out of the layout | LVS of the column | LVS fails on the copy |
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of the project's kind. The first writes a checkerboard and its inverse into the whole macro, with the drawn column extracted, and reads them back at typical (about 80 CPU-minutes and 3.3 GB). The second runs the project's own tests.
+Two commands do all the set-up on a fresh machine of the project's kind. The first writes a checkerboard and its inverse into the whole macro, with the drawn column extracted, and reads them back at typical (about 37 CPU-minutes and 3.3 GB). The second runs the project's own tests.
 
 ```
 make bench BENCH=macro CORNER=tt
 make test
 ```
 
-`bash .ci/run` does what CI does: it installs Tcl, make and GNU time, types out the bench stimulus again and checks that it matches the committed files, builds every netlist from the xschem schematics and the column's layout from its script, runs `make test`, runs the sign-off of the column and of the macro, and prints the pending list. `make crossings` runs the crossings, and `make plots` draws doc/column.png from the layout.
+`bash .ci/run` does what CI does: it installs Tcl, make, GNU time and gnuplot, types out the bench stimulus again and checks that it matches the committed files, builds every netlist from the xschem schematics and the column's layout from its script, runs `make test`, runs the sign-off of the column and of the macro, and prints the pending list. `make crossings` runs the crossings, `make flow` runs the self-test through the stock OpenROAD flow into build/flow, and `make -j2 plots` draws doc/column.png from the layout and the datasheet's curves (doc/read_tt.png, doc/energy_tt.png, doc/butterfly_ss.png, doc/access_corners.png) with doc/plots.tcl from its own signoff sim runs under build/plots (about 7 CPU-minutes; it needs gnuplot, `apt-get install -y gnuplot-nox`).
 
 `signoff` is a required tool that this repository does not contain. It is installed on the project's machines and judges every bench against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. Everything that is not met or not built stands in `signoff/pending` with its reason.
 
@@ -111,11 +120,30 @@ make test
 | netlist/wires.spice | Wire loads outside the drawn column, with the estimate or extracted figure beside each |
 | layout/column.tcl | Magic script that draws column and column_ref |
 | benches/*.sp | ngspice testbenches, one a bench |
-| benches/*.tcl | Measurements of the benches, the command benches (input_timing, offset), the inner-net helper, and benches/mkstim.tcl, which types out the stimulus |
+| benches/*.tcl | Measurements of the benches, the command benches (input_timing, offset, model, bist, bist_flow), the inner-net helper, and benches/mkstim.tcl, which types out the stimulus |
+| benches/bist_tb.sv | The self-test's bench around the model, with the faults that it places in the model's storage |
+| model/sram9t_16x16.sv | Real-number model of the macro, its equations beside each stage |
+| rtl/bist.sv | March C- self-test |
+| flow/ | The stock OpenROAD flow's configuration, SDC and script for the self-test |
 | signoff/ | The two configurations, the copies of the locked limits, and the pending list |
 | tests/ | The project's tests of its own measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | Design review, failures met on the way, crossings, the self-test interface, and the layout picture with its script |
+| doc/ | Datasheet, design review, failures met on the way, crossings, the self-test's interface and timing, and the curves and layout picture with their scripts (plots.tcl, layout_png.py) |
 
 ## Measured cost
 
-The CI run from commit cafb4a8 took 80 minutes of wall time (4822 s: the column's configuration 73 s, the macro's 4737 s), with at most 3.3 GB in one process. Its first 20 minutes ran beside the crossings run on the same machine, so the figures are high. The whole-macro run took about 77 CPU-minutes with sixteen extracted columns (30 were measured for the schematic), the input timing bench 4 to 15 minutes a corner, the offset bench about 20 s a sample, and the slice about 55 s a run at tt. CI does not meet its 30-minute aim, and this is listed in signoff/pending (bench_cost).
+The CI run from commit e6042b9 took 43 minutes of wall time on 8 cores (column configuration 49 s, the macro's 2541 s), with at most 3.3 GB in one process and six whole-macro runs at once at the start. CI does not meet its 30-minute aim, and this is listed in signoff/pending (bench_cost). Times are wall times of each run in that CI run, with the machine fully loaded:
+
+| Bench | Runs | Each run | Architecture's measured cost |
+|---|---|---|---|
+| macro | 1 | 37 min | 30 min |
+| macro_corner | 5 | 8.4 to 9.7 min | 11 min |
+| slice | 65 | 45 to 93 s | 54 s |
+| snm | 100 | 1 to 4 s | 3 s |
+| energy | 1 | 90 s | 10 s |
+| input_timing | 5 | 4.6 to 12 min | 2 min |
+| offset | 50 | 21 to 54 s | 20 s |
+| model | 5 | 2 min | 3 min |
+| bist | 1 | 1.5 min | 1 min |
+| bist_flow | 1 | 3.4 min | 10 min |
+
+The benches solve with KLU. The whole-macro run at tt took 77 minutes with Sparse 1.3 in the CI run before; on macro_corner at tt KLU took 8.5 minutes against Sparse's 19.1 with the same figures (signoff sim outside CI). The energy bench now writes all sixteen rows and reads once before it measures, which made it nine times longer.
