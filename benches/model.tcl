@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] session.tcl]
 source [file join [file dirname [info script]] nets.tcl]
+source [file join [file dirname [info script]] sequence.tcl]
 
 namespace eval model {
     # CLK source in ns: two cycles with the shortest high and low phases that
@@ -287,30 +288,7 @@ proc model::value {table name at_ns} {
 # Time at which a node enters the band {low high} and stays there until to_ns,
 # or an error.
 proc model::settle {table name low high from_ns to_ns} {
-    set times [waves::column $table time]
-    set values [waves::column $table $name]
-    set settled ""
-    set previous_ns ""
-    foreach time $times value $values {
-        set ns [expr {$time * 1e9}]
-        if {$ns > $to_ns} {
-            break
-        }
-        set inside [expr {$value >= $low && $value <= $high}]
-        if {$ns >= $from_ns} {
-            if {!$inside} {
-                set settled ""
-            } elseif {$settled eq ""} {
-                set settled $ns
-                if {$previous_ns ne "" && $previous_ns >= $from_ns} {
-                    set level [expr {$previous < $low ? $low : $high}]
-                    set settled [expr {$previous_ns + ($level - $previous) * ($ns - $previous_ns) / double($value - $previous)}]
-                }
-            }
-        }
-        set previous_ns $ns
-        set previous $value
-    }
+    set settled [sequence::settle [waves::column $table time] [waves::column $table $name] $low $high $from_ns $to_ns]
     if {$settled eq ""} {
         error "$name does not settle between $low and $high V from $from_ns to $to_ns ns"
     }
