@@ -4,7 +4,7 @@ sram9t_16x16 is a 256-bit static RAM macro in SKY130, organised as 16 words of 1
 
 One column (sixteen cells, precharge, write driver, sense amplifier, AND and output latch) is drawn in Magic and signed off on its own: DRC clean, LVS matched, extracted capacitance only. Every bench of the macro simulates that extraction in place of the column's schematic. The rest of the periphery is transistors at schematic level, with estimated wire loads outside the drawn column.
 
-A real-number SystemVerilog model of the macro (model/sram9t_16x16.sv) takes its parameters from block runs at each corner, and a March C- self-test (rtl/bist.sv), started from a TEST pin, returns a pass flag and the first failing address; it runs against the model in Icarus and goes through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
+A real-number SystemVerilog model of the macro (model/sram9t_16x16.sv) takes its parameters from block runs at each corner, and a March C- self-test (rtl/bist.sv), started from a TEST pin, returns a pass flag and the first failing address; it runs against the model in Icarus and goes through the kit's stock OpenROAD flow. The datasheet is in the doc folder.
 
 ![The drawn column, cut into three lengths and laid on its side: output latch, AND, sense amplifier and write driver at the left of the top band, the sixteen cells along the bands, the precharge at the right of the bottom band](doc/column.png)
 
@@ -85,7 +85,7 @@ The layout script places the kit's device generators and paints the wires betwee
 
 The read margin in sigmas at fs: the least split over the samples (106 mV) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0. Without the five outlying offset samples (see signoff/pending), the offset sigma is 11.8 mV and the least split 9.0 sigmas.
 
-The read_energy figure of the CI run before (commit cafb4a8, 15.7 %) came from a start state that the operating point set: the energy bench wrote only the two rows it reads and left the other cells and both output latches where ngspice's operating point put them, and Sparse 1.3 and KLU put them differently (15.7 and 22.9 %). The bench now writes every row and reads once before the measured reads, and the two solvers agree within 0.2 % (doc/failures.md).
+The read_energy figure of the CI run before (commit cafb4a8, 15.7 %) came from a start state that the operating point set: the energy bench wrote only the two rows it reads and left the other cells and both output latches where ngspice's operating point put them, and Sparse 1.3 and KLU put them differently (15.7 and 22.9 %). The bench now writes every row and reads once before the measured reads, and the two solvers agree within 0.2 % (see the failures note in the doc folder).
 
 The crossings outside CI (ss at 85 C, ff at 1.62 V, ff at -20 C, tt at 1.62 and 1.98 V) are recorded in the crossings note (doc folder): every row that they judged was met, with the drawn column extracted.
 

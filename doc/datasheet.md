@@ -7,7 +7,7 @@ Every figure below names the run that made it and says whether it comes from the
 Runs named below:
 
 - **CI run**: `bash .ci/run` on a clean clone of commit e6042b9, 2026-12-24, with an empty HOME: `signoff run -j 6` of the column's configuration (SIGNOFF PASS) and of the macro's (SIGNOFF OPEN, with sense_offset alone missed and listed in signoff/pending). Every transistor figure of the macro's configuration in that run simulates the drawn column's capacitance-only extraction with the other blocks as schematic.
-- **Crossings run**: `make crossings`, recorded in doc/crossings.md, on the circuit of commit 492619b, which the CI run's circuit equals; its ff at -20 C whole-macro run was made again later with the benches' present solver settings.
+- **Crossings run**: `make crossings`, recorded in the crossings note, on the circuit of commit 492619b, which the CI run's circuit equals; its ff at -20 C whole-macro run was made again later with the benches' present solver settings.
 - **Plot runs**: `make -j2 plots`, signoff sim runs under build/plots on the circuit of commit e6042b9; each curve names its run.
 
 ## Pins
@@ -24,7 +24,7 @@ Runs named below:
 | VDDA | supply | | The array's cells. Tie to VDD; a rail of its own so that the array's current can be measured apart |
 | VSS | supply | | Ground |
 
-The self-test's pins (TEST, RESET_N, DONE, PASS, FAIL_ADDR) are on the self-test block, not on the macro; doc/selftest.md describes them.
+The self-test's pins (TEST, RESET_N, DONE, PASS, FAIL_ADDR) are on the self-test block, not on the macro; the self-test note describes them.
 
 ## Timing
 
@@ -118,7 +118,7 @@ Inner figures of the slice at each corner (CI run, extracted):
 
 ## Crossings
 
-The crossings run (doc/crossings.md, slice and macro_corner without mismatch, hold margin over 50 samples at each temperature given, extracted column) met every row that it judged:
+The crossings run (the crossings note; slice and macro_corner without mismatch, hold margin over 50 samples at each temperature given, extracted column) met every row that it judged:
 
 | Crossing | function (bits wrong) | read_access (ns) | write_time (ns) | standby (uA) | split at SE (mV) | hold_snm, least (mV) |
 |---|---|---|---|---|---|---|
@@ -196,7 +196,7 @@ The transistor read is the slice's netlist with the drawn column extracted, simu
 
 ## Self-test
 
-rtl/bist.sv runs March C- over the sixteen words with all-zero and all-one data, started by TEST, and returns DONE, PASS and the first failing address. doc/selftest.md gives its interface and timing.
+rtl/bist.sv runs March C- over the sixteen words with all-zero and all-one data, started by TEST, and returns DONE, PASS and the first failing address. The self-test note gives its interface and timing.
 
 | Figure | Value | Run |
 |---|---|---|
