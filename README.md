@@ -131,7 +131,7 @@ make test
 
 ## Measured cost
 
-The CI run from commit e6042b9 took 43 minutes of wall time on 8 cores (column configuration 49 s, the macro's 2541 s), with at most 3.3 GB in one process and six whole-macro runs at once at the start. CI does not meet its 30-minute aim, and this is listed in signoff/pending (bench_cost). Times are wall times of each run in that CI run, with the machine fully loaded:
+The CI run from commit e6042b9 took 43 minutes of wall time on 8 cores (column configuration 49 s, the macro's 2541 s), with a plot run beside it for part of the time, and a second clean-clone CI run, of commit 0f40060 (the same circuit and benches, with the energy bench's time limit raised and the model bench's settle measure shared), took 36.5 minutes (66 s and 2103 s; the whole-macro run 30.3 minutes) with the same verdicts. At most 3.3 GB went to one process, with six whole-macro runs at once at the start. CI does not meet its 30-minute aim, and this is listed in signoff/pending (bench_cost). Times below are wall times of each run in the CI run of commit e6042b9, with the machine fully loaded:
 
 | Bench | Runs | Each run | Architecture's measured cost |
 |---|---|---|---|
