@@ -297,10 +297,8 @@ proc model::settle {table name low high from_ns to_ns} {
 
 # Q within 10% of the rail of bit, from from_ns, settled until to_ns.
 proc model::q_settle {table name bit vdd from_ns to_ns} {
-    if {$bit} {
-        return [model::settle $table $name [expr {0.9 * $vdd}] 1e9 $from_ns $to_ns]
-    }
-    model::settle $table $name -1e9 [expr {0.1 * $vdd}] $from_ns $to_ns
+    lassign [sequence::band $bit $vdd] low high
+    model::settle $table $name $low $high $from_ns $to_ns
 }
 
 # Linear fall of a read bitline from its level at start_ns: rate in V/ns from
