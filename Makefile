@@ -51,13 +51,13 @@ crossings: netlists layout
 	done; wait
 	tclsh benches/crossings.tcl build/crossings
 
-# The datasheet's curves, each from signoff sim runs named BENCH_CORNER;
-# make -j2 plots runs two at once
-PLOT_CORNERS := tt ss ff sf fs
 # The self-test through the kit's stock OpenROAD flow, into build/flow
 flow:
 	tclsh flow/run.tcl build/flow
 
+# The datasheet's curves, each from signoff sim runs named BENCH_CORNER;
+# make -j2 plots runs two at once
+PLOT_CORNERS := tt ss ff sf fs
 plots: doc/column.png doc/read_tt.png doc/energy_tt.png doc/butterfly_ss.png doc/access_corners.png
 
 # A missed row ends signoff sim with 1, so the run stands if its measure
