@@ -130,3 +130,7 @@ Fix: sta::worst_slack_scene for each corner.
 ## Icarus quirks in the self-test bench
 $isunknown over a concatenation counted 60 unknown bits in a run whose every signal printed known, and a case statement on strings and an identifier named before (a SystemVerilog keyword) did not compile.
 Fix: each signal is checked with its own $isunknown, string choices are if/else chains, and the identifier is renamed.
+
+## Energy bench past its time limit on a loaded machine
+With sixteen write cycles and a read ahead of the measured reads, the energy bench takes about 90 s. A plot run beside a CI run (signoff sim energy at tt, into build/plots) stopped at the bench's 2-minute limit and drew no curve, although the same bench finished in the CI run itself.
+Fix: the energy bench's limit is 6 minutes in the macro's configuration.
