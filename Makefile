@@ -23,8 +23,9 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: build/layout/column.gds
 
-build/layout/column.gds: layout/column.tcl
+build/layout/column.gds: $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
+	@rm -f build/layout/column.gds build/layout/column_ref.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null
 	@test -s build/layout/column.gds && test -s build/layout/column_ref.gds || { echo "Magic wrote no GDS" >&2; exit 1; }
 

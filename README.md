@@ -48,7 +48,9 @@ The input latches are transparent while LG is low. LG is a lightly loaded copy o
 
 The capacitances are Magic's capacitance-only extraction of the column (`signoff extract signoff/column.toml column`, the same that the CI run simulates). The read lines are 2.6 times the estimate; their largest parts are the grounded shield and substrate (7.1 fF) and the neighbouring write line (6.3 fF). PCH_B runs the column's height from the amplifier's equalizers to the precharge, which is why its buffer in clock_gen was widened.
 
-The layout script places the kit's device generators and paints the wires between them. The bitlines run WBL, RBL, VSS, RBLB, WBLB. The amplifier's pairs, coupling gates and equalizers, the AND's two data inputs and the output latch's two detectors are mirror images about the column's centre line, and the tail sits on the axis. column_ref differs only in the two straps that tie the AND's data inputs to VDD.
+The layout scripts place the kit's device generators and paint the wires between them, one script a block, and column.tcl assembles the blocks. The bitlines run WBL, RBL, VSS, RBLB, WBLB. The amplifier's pairs, coupling gates and equalizers, the AND's two data inputs and the output latch's two detectors are mirror images about the column's centre line, and the tail sits on the axis. column_ref differs only in the two straps that tie the AND's data inputs to VDD.
+
+The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge's, the amplifier's, the AND's (shared with the output latch's enable inverter) and the output latch's two join VDD. The nearest wells at different potential, those of cells 14 and 15 and of the precharge, are 4.26 um apart, against the 1.27 um of nwell.2a. These come from the drawn column's GDS, with Magic naming the net under a point of each merged well.
 
 ## Results
 
@@ -118,7 +120,7 @@ make test
 | xschem/*.sch | Leaf schematics, drawn in xschem, with the reason for each size beside the device |
 | netlist/column.spice, netlist/sram9t_16x16.spice | Column (and its reference form) and top, written by hand |
 | netlist/wires.spice | Wire loads outside the drawn column, with the estimate or extracted figure beside each |
-| layout/column.tcl | Magic script that draws column and column_ref |
+| layout/ | Magic scripts, one a block (bitcell, precharge, write_driver, sense_amp, and3, dout_latch), each drawing its block in a cell of its own; common.tcl, the drawing procedures they share; column.tcl, which places the blocks, draws the lines through the periphery and writes column and column_ref |
 | benches/*.sp | ngspice testbenches, one a bench |
 | benches/*.tcl | Measurements of the benches, the command benches (input_timing, offset, model, bist, bist_flow), the inner-net helper, and benches/mkstim.tcl, which types out the stimulus |
 | benches/bist_tb.sv | The self-test's bench around the model, with the faults that it places in the model's storage |
