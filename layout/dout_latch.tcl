@@ -63,7 +63,7 @@ foreach s {-1 1} {
     mcon [expr {$s * 1.44}] $yR2
 }
 vdd $yR2 -1.295 1.295
-# ENB down the left of the axis
+# ENB up the left of the axis to the enable inverter
 r m1 -0.445 $ye -0.305 [expr {$yEp + 0.115}]
 foreach s {-1 1} { pcon [expr {$s * 1.22}] $ye ; mcon [expr {$s * 1.22}] $ye }
 bar m1 -1.365 1.365 $ye

@@ -50,7 +50,7 @@ The capacitances are Magic's capacitance-only extraction of the column (`signoff
 
 The layout scripts place the kit's device generators and paint the wires between them, one script a block, and column.tcl assembles the blocks. The bitlines run WBL, RBL, VSS, RBLB, WBLB. The amplifier's pairs, coupling gates and equalizers, the AND's two data inputs and the output latch's two detectors are mirror images about the column's centre line, and the tail sits on the axis. column_ref differs only in the two straps that tie the AND's data inputs to VDD.
 
-The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge's, the amplifier's, the AND's (shared with the output latch's enable inverter) and the output latch's two join VDD. The nearest wells at different potential, those of cells 14 and 15 and of the precharge, are 4.26 um apart, against the 1.27 um of nwell.2a. These come from the drawn column's GDS, with Magic naming the net under a point of each merged well.
+The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge's, the amplifier's, the AND's (shared with the output latch's enable inverter) and the output latch's two join VDD. The nearest wells at different potential, those of cells 14 and 15 and of the precharge, are 4.26 um apart, against the 1.27 um of nwell.2a. These come from the GDS that `make layout` writes, with Magic naming the net under a point of each merged well.
 
 ## Results
 
