@@ -135,9 +135,37 @@ Xgate VSS WL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=14
 * KLU solves the large extracted matrices about twice as fast as Sparse 1.3
 .option method=gear klu
 .control
+* BLOCK CURRENTS
+* Channel current and Vds of each device whose drain or source is the path's
+* supply, by its schematic name. The extracted column renames its devices, so
+* there these vectors stay empty and blocks.dat holds none of them: the post
+* script tells the two forms apart from the run's cells.spice.
+set devices = ( xprecharge.xmrp0.msky130_fd_pr__pfet_01v8_hvt xprecharge.xmrp1.msky130_fd_pr__pfet_01v8_hvt )
+set devices = ( $devices xprecharge.xmwp0.msky130_fd_pr__pfet_01v8_hvt xprecharge.xmwp1.msky130_fd_pr__pfet_01v8_hvt )
+set devices = ( $devices xsense.xmp0.msky130_fd_pr__pfet_01v8 xsense.xmp1.msky130_fd_pr__pfet_01v8 )
+set devices = ( $devices xsense.xmpr0.msky130_fd_pr__pfet_01v8_hvt xsense.xmpr1.msky130_fd_pr__pfet_01v8_hvt )
+set devices = ( $devices xand.xmpa.msky130_fd_pr__pfet_01v8 xand.xmpb.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xand.xmpc.msky130_fd_pr__pfet_01v8_lvt xand.xmpy.msky130_fd_pr__pfet_01v8_hvt )
+set devices = ( $devices xout.xmpen.msky130_fd_pr__pfet_01v8_hvt xout.xmpsh.msky130_fd_pr__pfet_01v8_hvt )
+set devices = ( $devices xout.xmprh.msky130_fd_pr__pfet_01v8_hvt xout.xmpsb.msky130_fd_pr__pfet_01v8_hvt )
+set devices = ( $devices xout.xmprb.msky130_fd_pr__pfet_01v8_hvt xout.xmpl0.msky130_fd_pr__pfet_01v8_hvt )
+set devices = ( $devices xout.xmpl1.msky130_fd_pr__pfet_01v8_hvt xout.xmpl2.msky130_fd_pr__pfet_01v8_hvt )
+set devices = ( $devices xout.xmpl3.msky130_fd_pr__pfet_01v8_hvt xout.xmpq.msky130_fd_pr__pfet_01v8_hvt )
+set blocks = ( )
+foreach path xself xref
+  foreach device $devices
+    set blocks = ( $blocks @m.{$path}.{$device}[id] @m.{$path}.{$device}[vds] )
+  end
+end
+save $blocks
 run
 set wr_singlescale
 set wr_vecnames
 wrdata energy.dat v(CLK) i(VSELF) i(VREF) v(Q_SELF) v(Q_REF) v(RBL_SELF) v(RBLB_SELF) v(RBL_REF) v(RBLB_REF)
+* A saved device that does not exist leaves an empty vector, which any test
+* of it warns about and signoff takes for an error, so the empty ones are
+* dropped and every vector left is written.
+remzerovec
+wrdata blocks.dat all
 .endc
 .end

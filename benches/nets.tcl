@@ -25,6 +25,25 @@ proc nets::form {netlist} {
     return extracted
 }
 
+# The column's form in the cells that signoff hands a plain deck (cells.spice
+# of a run): "schematic" where the column is made of leaf block instances,
+# "extracted" where it is flat.
+proc nets::deck_form {netlist} {
+    set fh [open $netlist]
+    set text [read $fh]
+    close $fh
+    if {![regexp -nocase -line {^\.subckt\s+column\s} $text]} {
+        error "$netlist holds no column subcircuit"
+    }
+    if {[catch {nets::form $netlist} form]} {
+        if {[string match "*is hierarchical*" $form]} {
+            return schematic
+        }
+        error $form
+    }
+    return $form
+}
+
 # Node name of an inner net given by its schematic path, such as
 # xcolumn0.xcell3.q.
 proc nets::inner {form path} {

@@ -3,24 +3,40 @@
 
 namespace eval waves {}
 
-# Returns a dict of column name (lower case) to list of values.
-proc waves::read {path} {
+# Returns a dict of column name (lower case) to list of values: time and the
+# columns whose names match keep. Lines of # ahead of the header are notes,
+# such as the one that a generated test input opens with.
+proc waves::read {path {keep *}} {
     if {![file readable $path]} {
         error "no waveform file $path"
     }
     set fh [open $path]
-    set header [gets $fh]
+    set line_number 0
+    while {[gets $fh header] >= 0} {
+        incr line_number
+        if {![string match "#*" $header]} {
+            break
+        }
+    }
     set names [lmap name $header {string tolower $name}]
     if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
         close $fh
         error "$path: no header of vector names"
     }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
+    set columns [dict create time {}]
+    set kept [list 0]
+    for {set index 1} {$index < [llength $names]} {incr index} {
+        set name [lindex $names $index]
+        if {[string match $keep $name]} {
+            if {[dict exists $columns $name]} {
+                close $fh
+                error "$path: vector $name twice in the header"
+            }
+            dict set columns $name {}
+            lappend kept $index
+        }
     }
     set count [llength $names]
-    set line_number 1
     while {[gets $fh line] >= 0} {
         incr line_number
         if {[string trim $line] eq ""} {
@@ -30,12 +46,14 @@ proc waves::read {path} {
             close $fh
             error "$path:$line_number: [llength $line] values where the header has $count"
         }
-        foreach name $names value $line {
+        foreach value $line {
             if {![string is double -strict $value]} {
                 close $fh
                 error "$path:$line_number: '$value' is not a number"
             }
-            dict lappend columns $name $value
+        }
+        foreach index $kept {
+            dict lappend columns [lindex $names $index] [lindex $line $index]
         }
     }
     close $fh

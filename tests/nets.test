@@ -50,3 +50,16 @@ test includes-both "the schematic column and the wires, or the wires alone" -bod
 test includes-form "an unknown form is refused" -body {
     nets::includes drawn /r
 } -returnCodes error -match glob -result "unknown netlist form*"
+
+# FORM OF A DECK'S CELLS
+test deck-form-both "a column of leaf instances is the schematic, a flat one the extraction" -body {
+    list [nets::deck_form [makeFile $leaves$nested deck_nested.spice]] [nets::deck_form [makeFile $leaves$flat deck_flat.spice]]
+} -result {schematic extracted}
+
+test deck-form-no-column "cells without a column fail" -body {
+    nets::deck_form [makeFile $leaves deck_leaves.spice]
+} -returnCodes error -match glob -result "*holds no column subcircuit*"
+
+test deck-form-no-ends "a column without .ends fails" -body {
+    nets::deck_form [makeFile ".subckt column WR0 RBL VDD VSS\nC1 RBL VSS 3f\n" deck_open.spice]
+} -returnCodes error -match glob -result "*no .ends*"
