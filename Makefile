@@ -10,7 +10,7 @@ BENCH ?= slice
 # then the condition that differs from that corner's own
 CROSSINGS := ss:temp=85 ff:vdd=1.62 ff:temp=-20 tt:vdd=1.62 tt:vdd=1.98
 
-.PHONY: all netlists layout bench check test crossings plots flow clean
+.PHONY: all netlists layout bench check test crossings plots flow clean offset-spread
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -33,6 +33,12 @@ bench: netlists
 
 test:
 	tclsh tests/all.tcl
+
+# Spread of the offset over a mismatch run of the offset bench, from the
+# folder that signoff sim --out wrote
+offset-spread:
+	@test -n "$(RUN)" || { echo "usage: make offset-spread RUN=folder" >&2; exit 2; }
+	tclsh benches/offset_spread.tcl $(RUN)
 
 check: netlists layout
 	signoff run signoff/column.toml
