@@ -107,7 +107,7 @@ make bench BENCH=macro CORNER=tt
 make test
 ```
 
-`bash .ci/run` does what CI does: it installs Tcl, make, GNU time and gnuplot, types out the bench stimulus again and checks that it matches the committed files, builds every netlist from the xschem schematics and the column's layout from its script, runs `make test`, runs the sign-off of the column and of the macro, and prints the pending list. `make offset-spread RUN=folder` prints, for each corner of an offset mismatch run that `signoff sim signoff/sram9t.toml offset --out folder` left, the offset's mean, sigma, the largest distance of a sample from the mean in sigmas and the samples beyond 3 sigma. `make crossings` runs the crossings, `make flow` runs the self-test through the stock OpenROAD flow into build/flow, and `make -j2 plots` draws doc/column.png from the layout and the datasheet's curves (doc/read_tt.png, doc/energy_tt.png, doc/butterfly_ss.png, doc/access_corners.png) with doc/plots.tcl from its own signoff sim runs under build/plots (about 7 CPU-minutes; it needs gnuplot, `apt-get install -y gnuplot-nox`).
+`bash .ci/run` does what CI does: it installs Tcl, make, GNU time and gnuplot, types out the bench stimulus and the energy bench's test inputs (tests/cases/mkenergy.tcl) again and checks that they match the committed files, builds every netlist from the xschem schematics and the column's layout from its script, runs `make test`, runs the sign-off of the column and of the macro, and prints the pending list. `make offset-spread RUN=folder` prints, for each corner of an offset mismatch run that `signoff sim signoff/sram9t.toml offset --out folder` left, the offset's mean, sigma, the largest distance of a sample from the mean in sigmas and the samples beyond 3 sigma. `make crossings` runs the crossings, `make flow` runs the self-test through the stock OpenROAD flow into build/flow, and `make -j2 plots` draws doc/column.png from the layout and the datasheet's curves (doc/read_tt.png, doc/energy_tt.png, doc/butterfly_ss.png, doc/access_corners.png) with doc/plots.tcl from its own signoff sim runs under build/plots (about 7 CPU-minutes; it needs gnuplot, `apt-get install -y gnuplot-nox`).
 
 `signoff` is a required tool that this repository does not contain. It is installed on the project's machines and judges every bench against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. Everything that is not met or not built stands in `signoff/pending` with its reason.
 
