@@ -7,19 +7,24 @@ namespace eval bist {
     # last read's Q and the edge that compares it.
     variable run_cycles [expr {10 * 16 + 2}]
 
+    # Rising edges that the reset synchroniser takes after RESET_N rises,
+    # before the edge that starts a run
+    variable sync_edges 2
+
     # name, scenario of benches/bist_tb.sv, and the fault placed in the
     # model; failures counts the cases that differ from their prediction, and
     # unknown_outputs is the fault-free run's, from reset through the run
     variable cases {
-        fault_free  run   {}
-        stuck_at_0  run   {fault stuck0 word 6 bit 2}
-        stuck_at_1  run   {fault stuck1 word 11 bit 13}
-        no_fall     run   {fault nofall word 4 bit 7}
-        coupled     run   {fault coupled word 2 bit 9 victim 12}
-        two_words   run   {fault alias word 5 victim 10}
-        test_drop   drop  {}
-        reset       reset {}
-        hold        hold  {hold_read 4}
+        fault_free  run         {}
+        stuck_at_0  run         {fault stuck0 word 6 bit 2}
+        stuck_at_1  run         {fault stuck1 word 11 bit 13}
+        no_fall     run         {fault nofall word 4 bit 7}
+        coupled     run         {fault coupled word 2 bit 9 victim 12}
+        two_words   run         {fault alias word 5 victim 10}
+        test_drop   drop        {}
+        reset       reset       {}
+        reset_edge  reset_edge  {}
+        hold        hold        {hold_read 4}
     }
 
     # keys of the bench's result line
@@ -137,8 +142,11 @@ proc bist::parse {text} {
 # means at least one.
 proc bist::expected {scenario fault} {
     variable run_cycles
+    variable sync_edges
+    # a run started by the reset's release waits for the synchroniser
+    set cycles [expr {$scenario in {reset reset_edge} ? $run_cycles + $sync_edges : $run_cycles}]
     set expected [dict create done 1 pass_early 0 q_unknown 0 unknown 0 clear_misses 0 user_misses 0 \
-        cycles $run_cycles]
+        cycles $cycles]
     if {$scenario eq "hold"} {
         return [dict merge $expected [dict create pass 0 fail_addr [bist::nth_read [dict get $fault hold_read]] \
             q_unknown some]]

@@ -179,7 +179,7 @@ module bist_tb;
     endtask
 
     // One scenario a run, ending on a line "result KEY=VALUE ...":
-    //   +scenario=run|drop|reset|hold
+    //   +scenario=run|drop|reset|reset_edge|hold
     //   +fault=none|stuck0|stuck1|nofall|coupled|alias +word=W +bit=B +victim=V
     //   +hold_read=N, the read of the run whose edge A[0] follows inside the hold
     // and the model's +sram9t_params=PATH
@@ -228,6 +228,16 @@ module bist_tb;
             // released in a low phase with TEST still high: a new run
             @(negedge CLK);
             @(negedge CLK) #1 RESET_N = 1'b1;
+            wait_done(cycles);
+            record();
+        end else if (scenario == "reset_edge") begin
+            // a reset in a run, released inside the hold window of a rising
+            // edge with TEST still high: a new run, started cleanly
+            raise_test();
+            into_run(80);
+            RESET_N = 1'b0;
+            @(negedge CLK);
+            @(posedge CLK) #HOLD_MOVE RESET_N = 1'b1;
             wait_done(cycles);
             record();
         end else begin

@@ -47,10 +47,13 @@ set_input_delay {*}$outside -max 4.0 $user_inputs
 set_input_delay {*}$outside -min 0.2 $user_inputs
 
 # TESTER'S SIDE
-# RESET_N is timed as the tester releases it, on the rising edge
 set tester_inputs [get_ports {TEST RESET_N}]
 set_input_delay {*}$outside -max 2.0 $tester_inputs
 set_input_delay {*}$outside -min 0.2 $tester_inputs
+# RESET_N reaches only the reset synchroniser, whose release may come at any
+# time; the synchronised reset's recovery and removal on every other flop
+# stay timed on CLK
+set_false_path -from [get_ports RESET_N]
 set results [get_ports {DONE PASS FAIL_ADDR[*]}]
 set_output_delay {*}$outside -max 2.0 $results
 set_output_delay {*}$outside -min 0.0 $results

@@ -1,3 +1,4 @@
+// March C- self-test of sram9t_16x16, ahead of the macro's input pins.
 module bist (
     input  logic        CLK,
     input  logic        RESET_N,
@@ -19,6 +20,22 @@ module bist (
     output logic        WE,
     input  logic [15:0] Q
 );
+
+    // RESET SYNCHRONISER
+    // RESET_N clears at once and is released through two flops on the rising
+    // edge, so that no flop sees its release near CLK's edge; the second
+    // flop gives the first a whole cycle to settle.
+    logic rst_meta, rst_n;
+
+    always_ff @(posedge CLK or negedge RESET_N) begin
+        if (!RESET_N) begin
+            rst_meta <= 1'b0;
+            rst_n    <= 1'b0;
+        end else begin
+            rst_meta <= 1'b1;
+            rst_n    <= rst_meta;
+        end
+    end
 
     // MARCH STATE, rising edge
     logic       test_q;     // TEST as seen on the last rising edge
@@ -72,8 +89,8 @@ module bist (
         end
     end
 
-    always_ff @(posedge CLK or negedge RESET_N) begin
-        if (!RESET_N) begin
+    always_ff @(posedge CLK or negedge rst_n) begin
+        if (!rst_n) begin
             test_q       <= 1'b0;
             running      <= 1'b0;
             element      <= 3'd0;
@@ -167,8 +184,8 @@ module bist (
     logic       sel_q, re_q, we_q, d_q;
     logic [3:0] a_q;
 
-    always_ff @(negedge CLK or negedge RESET_N) begin
-        if (!RESET_N) begin
+    always_ff @(negedge CLK or negedge rst_n) begin
+        if (!rst_n) begin
             sel_q <= 1'b0;
             re_q  <= 1'b0;
             we_q  <= 1'b0;

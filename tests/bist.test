@@ -92,3 +92,12 @@ test bist-misses-address "a wrong address is a miss" -body {
 test bist-misses-hold "the hold case needs an unknown Q" -body {
     bist::misses [bist::parse [string map {fail_addr=6 fail_addr=3} $good]] [bist::expected hold {hold_read 4}]
 } -result {{q_unknown 0, expected some}}
+
+test bist-expected-reset "a run started by the reset's release waits two synchroniser edges" -body {
+    list [dict get [bist::expected reset {}] cycles] [dict get [bist::expected reset_edge {}] cycles] \
+        [dict get [bist::expected run {}] cycles]
+} -result {164 164 162}
+
+test bist-misses-reset-edge "a run that starts on the first edge after the release is a miss" -body {
+    bist::misses [bist::parse [string map {pass=0 pass=1 fail_addr=6 fail_addr=0} $good]] [bist::expected reset_edge {}]
+} -result {{cycles 162, expected 164}}

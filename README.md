@@ -54,6 +54,8 @@ The layout script places the kit's device generators and paints the wires betwee
 
 "CI run" is `bash .ci/run` on a clean clone of commit e6042b9 with an empty HOME, made on 2026-12-24: `signoff run -j 6 signoff/column.toml`, then `signoff run -j 6 signoff/sram9t.toml`. The column's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN: every item passed but sense_offset, which stands in signoff/pending with its three recorded attempts. The run exited 0.
 
+"Self-test runs" are `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, made on 2026-12-25; the figures before it are the same commands on commit 67f4745 (the same as the CI run's).
+
 "Extracted" means the drawn column's extraction with the other blocks as schematic (signoff's table says "on the schematic" for these rows, since the other blocks are schematic); "schematic" means no block drawn; "model" means the real-number model.
 
 | Row | Limit | Result | Netlist | Run |
@@ -72,11 +74,11 @@ The layout script places the kit's device generators and paints the wires betwee
 | hold_snm: hold noise margin, least over mismatch | at least 200 mV | 578 mV (least of 100 samples, at -20 C) | schematic (the cell alone) | CI run, bench snm |
 | read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 22.2 % (766 fJ against 985 fJ over a read of each value and its precharge) | extracted, both paths | CI run, bench energy |
 | model_access: model against transistors, nominal read | at most 15 % | 0.77 % at ss (model 2.705 ns, transistors 2.685 ns); tt 0.11, ff 0.33, sf 0.13, fs 0.05 % | model against extracted | CI run, bench model |
-| bist_bench: failures of the self-test's bench | 0 | 0 of 9 cases | model and RTL in Icarus | CI run, bench bist |
-| bist_reset: unknown outputs from reset through a run | 0 | 0 | model and RTL in Icarus | CI run, bench bist |
-| bist_routing: routing violations | 0 | 0 | stock flow, sky130hd | CI run, bench bist_flow |
-| bist_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | +0.091 ns (slow) | stock flow, sky130hd | CI run, bench bist_flow |
-| bist_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | +0.039 ns (slow, the reset's removal check) | stock flow, sky130hd | CI run, bench bist_flow |
+| bist_bench: failures of the self-test's bench | 0 | 0 of 10 cases | model and RTL in Icarus | self-test runs, bench bist |
+| bist_reset: unknown outputs from reset through a run | 0 | 0 | model and RTL in Icarus | self-test runs, bench bist |
+| bist_routing: routing violations | 0 | 0 | stock flow, sky130hd | self-test runs, bench bist_flow |
+| bist_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | +0.257 ns (slow; +0.091 before the reset synchroniser) | stock flow, sky130hd | self-test runs, bench bist_flow |
+| bist_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | +0.052 ns (fast, the synchronised reset's removal check; +0.039 at slow before the synchroniser, on RESET_N's own) | stock flow, sky130hd | self-test runs, bench bist_flow |
 | input_setup (own row) | at most 0.5 ns | 0.191 ns at sf (tt 0.101, ss 0.178, ff 0.073, fs 0.079) | extracted | CI run, bench input_timing |
 | input_hold (own row) | at most 0.1 ns | 0.084 ns at sf (tt 0.031, ss 0.071, ff 0.016, fs 0.005) | extracted | CI run, bench input_timing |
 | sense_offset (own row): offset sigma, 50 samples at fs | at most 15 mV | 19.1 mV, missed, listed in signoff/pending with three attempts; 10.9 mV on the schematic | extracted | CI run, bench offset |

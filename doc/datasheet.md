@@ -8,6 +8,7 @@ Runs named below:
 
 - **CI run**: `bash .ci/run` on a clean clone of commit e6042b9, 2026-12-24, with an empty HOME: `signoff run -j 6` of the column's configuration (SIGNOFF PASS) and of the macro's (SIGNOFF OPEN, with sense_offset alone missed and listed in signoff/pending). Every transistor figure of the macro's configuration in that run simulates the drawn column's capacitance-only extraction with the other blocks as schematic.
 - **Crossings run**: `make crossings`, recorded in the crossings note, on the circuit of commit 492619b, which the CI run's circuit equals; its ff at -20 C whole-macro run was made again later with the benches' present solver settings.
+- **Self-test runs**: `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, 2026-12-25; the figures before it are the same commands on commit 67f4745, whose self-test is the CI run's.
 - **Plot runs**: `make -j2 plots`, signoff sim runs under build/plots on the circuit of commit e6042b9; each curve names its run.
 
 ## Pins
@@ -97,11 +98,11 @@ Every binding row of the specification, every own row, and their figure at each 
 | sense_offset, sigma over 50 samples (mV) | at most 15 | | | | | 19.1, missed | extracted | CI run, offset |
 | sense_offset_mean (mV) | within 5 of zero | | | | | +4.5 | extracted | CI run, offset |
 | read_split, mean less 3 sigma over 20 samples (mV) | at least 75 | | | | | 98.0 | extracted | CI run, slice |
-| bist_bench (failures) | 0 | 0 | | | | | model and RTL in Icarus | CI run, bist |
-| bist_reset (unknown outputs) | 0 | 0 | | | | | model and RTL in Icarus | CI run, bist |
-| bist_routing (violations) | 0 | 0 | | | | | stock flow, sky130hd | CI run, bist_flow |
-| bist_setup (ns of slack) | at least 0 | +0.091, worst of slow and fast | | | | | stock flow, sky130hd | CI run, bist_flow |
-| bist_hold (ns of slack) | at least 0 | +0.039, worst of slow and fast | | | | | stock flow, sky130hd | CI run, bist_flow |
+| bist_bench (failures) | 0 | 0 | | | | | model and RTL in Icarus | Self-test runs, bist |
+| bist_reset (unknown outputs) | 0 | 0 | | | | | model and RTL in Icarus | Self-test runs, bist |
+| bist_routing (violations) | 0 | 0 | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
+| bist_setup (ns of slack) | at least 0 | +0.257, worst of slow and fast | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
+| bist_hold (ns of slack) | at least 0 | +0.052, worst of slow and fast | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
 
 The drawn column alone (the column's configuration, bench column) wrote and read both values in rows 0 and 15 with 0 bits wrong at all five corners in the CI run. sense_offset is the one row missed: it stands in signoff/pending with three recorded attempts and its analysis.
 
@@ -203,9 +204,9 @@ rtl/bist.sv runs March C- over the sixteen words with all-zero and all-one data,
 | March | M0 up w0; M1 up r0 w1; M2 up r1 w0; M3 down r0 w1; M4 down r1 w0; M5 up r0, with 0 and 1 as 0x0000 and 0xFFFF | |
 | Length of a run | 160 operations and 2 cycles to sample and compare the last read, 162 rising edges from the start to DONE, 1.30 us at an 8 ns cycle | |
 | Launch of A, D, RE and WE | flops on CLK's falling edge through a multiplexer ahead of the macro's pins, so the macro's hold is met by the whole high phase | |
-| Bench | 9 cases in Icarus around the model with typical parameters made in the same run: fault-free (the reset test), a cell stuck at 0, one stuck at 1, a cell that cannot fall, a coupled pair, a write that also writes a second word, TEST dropped in a run, a reset in a run, and an input moved inside the model's hold; 0 failures, first failing addresses 6, 11, 4, 12, 10 and 3 as March C-'s order predicts | CI run, bist |
-| Reset test | 0 unknown outputs from reset through a whole run | CI run, bist |
-| Stock flow, sky130hd, slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries, 5 % derate, 8 ns clock | 0 routing violations; worst setup slack +0.091 ns and hold slack +0.039 ns, both at the slow corner | CI run, bist_flow |
+| Bench | 10 cases in Icarus around the model with typical parameters made in the same run: fault-free (the reset test), a cell stuck at 0, one stuck at 1, a cell that cannot fall, a coupled pair, a write that also writes a second word, TEST dropped in a run, a reset in a run released in a low phase, one released 0.05 ns after a rising edge (inside its hold window), and an input moved inside the model's hold; 0 failures, first failing addresses 6, 11, 4, 12, 10 and 3 as March C-'s order predicts, and both reset releases start a clean run on the third rising edge after RESET_N rises | Self-test runs, bist |
+| Reset | Asserted asynchronously, released through a synchroniser of two flops on the rising edge; 0 unknown outputs from reset through a whole run | Self-test runs, bist |
+| Stock flow, sky130hd, slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries, 5 % derate, 8 ns clock | 0 routing violations; worst setup slack +0.257 ns (slow) and hold slack +0.052 ns (fast, the synchronised reset's removal check on a rising-edge flop); +0.091 and +0.039 ns, both slow, before the synchroniser | Self-test runs, bist_flow |
 
 ## Planted faults
 

@@ -7,7 +7,7 @@ rtl/bist.sv runs March C- over the sixteen words with whole-word backgrounds 0x0
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | CLK | input | 1 | The macro's clock |
-| RESET_N | input | 1 | Asynchronous reset, active low. Clears DONE, PASS and FAIL_ADDR and returns the macro's pins to the user at once |
+| RESET_N | input | 1 | Reset, active low, asserted asynchronously and released synchronously. Clears DONE, PASS and FAIL_ADDR and returns the macro's pins to the user at once; its release may come at any time, CLK's edge included |
 | TEST | input | 1 | Level. A rising CLK edge that sees TEST high after it was low starts one run. Held high, it keeps the macro under the self-test |
 | DONE | output | 1 | Low from the start of a run until its last read is checked, then high until TEST falls or reset |
 | PASS | output | 1 | High only while DONE is high and no read of the run mismatched. Low at reset, while running, and after a failing run |
@@ -20,7 +20,7 @@ rtl/bist.sv runs March C- over the sixteen words with whole-word backgrounds 0x0
 
 - PASS is low until DONE is high. A tester waits for DONE and only then samples PASS and FAIL_ADDR.
 - TEST is sampled on the rising edge. Lowering TEST clears DONE, PASS and FAIL_ADDR at once, through gates on TEST. The rising edge that sees TEST low stops the march; an operation launched before that edge still acts on it, and the falling edge after it gives A, D, RE and WE back to the user. Raising TEST again starts a new run from the first operation.
-- A reset clears the outcome and gives the pins back to the user at once. If TEST is high when RESET_N rises, the first rising edge after that starts a new run.
+- A reset clears the outcome and gives the pins back to the user at once. Its release passes through a synchroniser of two flops on the rising edge, so the self-test leaves reset on the second rising edge after RESET_N rises. If TEST is high then, the third rising edge after RESET_N rises starts a new run. A release inside the setup or hold window of an edge may be taken on that edge or the next one, so the run then starts one edge earlier or later, from its first operation either way.
 - While the self-test holds the macro, the user's values are ignored.
 
 ## March
@@ -38,7 +38,7 @@ Up runs from word 0 to word 15, down from 15 to 0, and 0 and 1 stand for 0x0000 
 
 ## Timing
 
-The state machine, the compare and the outcome run on the rising edge. A, D, RE and WE come from flops on the falling edge, through a multiplexer whose select is itself a falling-edge flop. The macro's input latches close on the rising edge, so a launch on the falling edge changes the macro's pins a whole high phase after the edge that last sampled them: the hold margin is the high phase, in simulation as in silicon, where a launch on the rising edge would race the macro's 0.1 ns hold. Setup is the low phase less the flop, the multiplexer and the output buffer.
+The state machine, the compare and the outcome run on the rising edge. Every flop but the synchroniser's two is reset by the synchroniser's output, which changes only just after a rising edge: the rising-edge flops see its release a whole cycle before their next edge, and the falling-edge flops half a cycle, so their recovery and removal checks are timed paths on CLK, and RESET_N itself reaches only the synchroniser. A, D, RE and WE come from flops on the falling edge, through a multiplexer whose select is itself a falling-edge flop. The macro's input latches close on the rising edge, so a launch on the falling edge changes the macro's pins a whole high phase after the edge that last sampled them: the hold margin is the high phase, in simulation as in silicon, where a launch on the rising edge would race the macro's 0.1 ns hold. Setup is the low phase less the flop, the multiplexer and the output buffer.
 
 A read acts on the rising edge after its launch. Its Q is sampled on the next rising edge, 8 ns after the read against the macro's 6 ns access bound, and compared with the background in the cycle after that, so the compare has a whole cycle of its own. An unknown Q counts as a mismatch. The rising edge that starts a run is followed by 162 rising edges until DONE rises: one for each of the 160 operations, one that samples the last read's Q and one that compares it. At the 8 ns cycle a run takes 1.30 us.
 
@@ -48,4 +48,4 @@ flow/run.tcl runs the stock OpenROAD flow on sky130hd into a work folder outside
 
 ## Bench
 
-benches/bist.tcl makes the model's typical parameters, compiles the self-test, the model and benches/bist_tb.sv in Icarus, and runs one scenario a simulation: a fault-free run from reset, in which any unknown on DONE, PASS, FAIL_ADDR, A, D, RE or WE counts; five faults placed in the model's storage by the bench (a cell stuck at 0, one stuck at 1, a cell that cannot fall, a rise of one cell that clears another, a write to one word that also writes another); TEST dropped in a run and after it; a reset in a run; and a run in which A moves 0.05 ns after a read's edge, inside the model's hold, which must leave Q unknown and the run failing. The bench predicts each first failing address from the march's order, on a memory of its own with the same fault.
+benches/bist.tcl makes the model's typical parameters, compiles the self-test, the model and benches/bist_tb.sv in Icarus, and runs one scenario a simulation: a fault-free run from reset, in which any unknown on DONE, PASS, FAIL_ADDR, A, D, RE or WE counts; five faults placed in the model's storage by the bench (a cell stuck at 0, one stuck at 1, a cell that cannot fall, a rise of one cell that clears another, a write to one word that also writes another); TEST dropped in a run and after it; a reset in a run, released in a low phase, and one released 0.05 ns after a rising edge, inside its hold window, for each of which the bench predicts a clean run that starts on the third rising edge after the release; and a run in which A moves 0.05 ns after a read's edge, inside the model's hold, which must leave Q unknown and the run failing. The bench predicts each first failing address from the march's order, on a memory of its own with the same fault.
