@@ -28,7 +28,8 @@ build/layout/column.gds: layout/column.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null
 	@test -s build/layout/column.gds && test -s build/layout/column_ref.gds || { echo "Magic wrote no GDS" >&2; exit 1; }
 
-bench: netlists
+# Every bench of the macro simulates the drawn column's extraction
+bench: netlists layout
 	signoff sim signoff/sram9t.toml $(BENCH) --corner $(CORNER)
 
 test:

@@ -1,0 +1,3 @@
+# No bench target
+BLOCKS := bitcell clock_gen
+netlists: $(BLOCKS:%=build/netlist/%.spice)

@@ -1,0 +1,3 @@
+# No list of blocks
+bench: build/layout/column.gds
+	true
