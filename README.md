@@ -102,12 +102,14 @@ Planted faults, each a patch applied to a copy by signoff's faults check (CI run
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of the project's kind. The first writes a checkerboard and its inverse into the whole macro, with the drawn column extracted, and reads them back at typical (about 37 CPU-minutes and 3.3 GB). The second runs the project's own tests.
+Two commands do all the set-up on a fresh machine of the project's kind. The first builds the netlists from the schematics and the column's layout from its script, then writes a checkerboard and its inverse into the whole macro, with the drawn column extracted, and reads them back at typical (about 37 CPU-minutes and 3.3 GB). The second runs the project's own tests; one of them draws a plot and needs gnuplot (`apt-get install -y gnuplot-nox`).
 
 ```
 make bench BENCH=macro CORNER=tt
 make test
 ```
+
+In a fresh clone with an empty HOME (2026-12-25, on the code that made the bench target build the layout), `make bench BENCH=energy CORNER=tt`, the same target with a bench of 25 s in place of the macro's, built the eleven netlists and both GDS files and ended with read_energy met (22.24 %), and `make test` passed every test. The macro's own 37-minute run was not tried that way.
 
 `bash .ci/run` does what CI does: it installs Tcl, make, GNU time and gnuplot, types out the bench stimulus again and checks that it matches the committed files, builds every netlist from the xschem schematics and the column's layout from its script, runs `make test`, runs the sign-off of the column and of the macro, and prints the pending list. `make crossings` runs the crossings, `make flow` runs the self-test through the stock OpenROAD flow into build/flow, and `make -j2 plots` draws doc/column.png from the layout and the datasheet's curves (doc/read_tt.png, doc/energy_tt.png, doc/butterfly_ss.png, doc/access_corners.png) with doc/plots.tcl from its own signoff sim runs under build/plots (about 7 CPU-minutes; it needs gnuplot, `apt-get install -y gnuplot-nox`).
 
