@@ -89,6 +89,8 @@ The read margin in sigmas at fs: the least split over the samples (106 mV) is 5.
 
 The read_energy figure of the CI run before (commit cafb4a8, 15.7 %) came from a start state that the operating point set: the energy bench wrote only the two rows it reads and left the other cells and both output latches where ngspice's operating point put them, and Sparse 1.3 and KLU put them differently (15.7 and 22.9 %). The bench now writes every row and reads once before the measured reads, and the two solvers agree within 0.2 % (see the failures note in the doc folder).
 
+The input pins' capacitance (CLK 25.1 fF, each of A, D, RE and WE 1.54 fF, the largest edge at tt) has no limit and so no row; the pin-capacitance bench prints it and the datasheet quotes it with its run.
+
 The crossings outside CI (ss at 85 C, ff at 1.62 V, ff at -20 C, tt at 1.62 and 1.98 V) are recorded in the crossings note (doc folder): every row that they judged was met, with the drawn column extracted.
 
 Planted faults, each a patch applied to a copy by signoff's faults check (CI run: all three of the macro's configuration caught, and the column's):
@@ -149,5 +151,6 @@ The CI run from commit e6042b9 took 43 minutes of wall time on 8 cores (column c
 | model | 5 | 2 min | 3 min |
 | bist | 1 | 1.5 min | 1 min |
 | bist_flow | 1 | 3.4 min | 10 min |
+| pin_cap | no row | 13 s at tt, outside CI; not yet timed in CI | new |
 
 The benches solve with KLU. The whole-macro run at tt took 77 minutes with Sparse 1.3 in the CI run before; on macro_corner at tt KLU took 8.5 minutes against Sparse's 19.1 with the same figures (signoff sim outside CI). The energy bench now writes all sixteen rows and reads once before it measures, which made it nine times longer.

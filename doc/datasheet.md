@@ -9,6 +9,7 @@ Runs named below:
 - **CI run**: `bash .ci/run` on a clean clone of commit e6042b9, 2026-12-24, with an empty HOME: `signoff run -j 6` of the column's configuration (SIGNOFF PASS) and of the macro's (SIGNOFF OPEN, with sense_offset alone missed and listed in signoff/pending). Every transistor figure of the macro's configuration in that run simulates the drawn column's capacitance-only extraction with the other blocks as schematic.
 - **Crossings run**: `make crossings`, recorded in the crossings note, on the circuit of commit 492619b, which the CI run's circuit equals; its ff at -20 C whole-macro run was made again later with the benches' present solver settings.
 - **Self-test runs**: `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, 2026-12-25; the figures before it are the same commands on commit 67f4745, whose self-test is the CI run's.
+- **Pin-capacitance run**: `signoff sim signoff/sram9t.toml pin_cap --corner tt`, outside CI, on the code that added the bench, 2026-12-25; schematic blocks (the input latches, clock_gen and the delay line, none of them drawn). Not run at the other corners.
 - **Plot runs**: `make -j2 plots`, signoff sim runs under build/plots on the circuit of commit e6042b9; each curve names its run.
 
 ## Pins
@@ -26,6 +27,22 @@ Runs named below:
 | VSS | supply | | Ground |
 
 The self-test's pins (TEST, RESET_N, DONE, PASS, FAIL_ADDR) are on the self-test block, not on the macro; the self-test note describes them.
+
+### Input capacitance
+
+The charge that a sky130_fd_sc_hd__buf_2 puts into the pin over an edge of 100 ps at its input, over VDD, at tt (1.8 V, 25 C). The pin-capacitance bench simulates only what the top netlist hangs on the input pins, with its wire loads: the 22 input latches on LG, clock_gen with the delay line, and the LG, PCH_B, SE and WD wires. Each of A, D, RE and WE drives one input latch and nothing else, so A0 stands for A1 to A3 and D0 for D1 to D15, and RE and WE read the same. CLK drives only clock_gen's gates.
+
+| Pin | Capacitance, largest edge (fF) | Least edge (fF) | Edges measured | buf_2 delay into the pin, rise and fall (ns) | Run |
+|---|---|---|---|---|---|
+| CLK | 25.1 (falling, in a write) | 22.45 (rising, idle) | rise and fall in an idle, a read and a write cycle | 0.151 and 0.150 (idle) to 0.153 (write) | Pin-capacitance run, schematic |
+| A (A0) | 1.54 (falling, latches open) | 1.37 (rising, latches closed) | rise and fall with the latches open (CLK low) and closed (CLK high) | 0.073 and 0.105 | Pin-capacitance run, schematic |
+| D (D0) | 1.54 | 1.37 | as A | 0.073 and 0.105 | Pin-capacitance run, schematic |
+| RE | 1.54 | 1.37 | as A | 0.073 and 0.105 | Pin-capacitance run, schematic |
+| WE | 1.54 | 1.37 | as A | 0.073 and 0.105 | Pin-capacitance run, schematic |
+
+The gates on PCH_B, SE, WD, RDEN and WREN in the columns and row drivers are not in the bench; they sit three or more stages behind CLK's gates. The pins have no wire of their own in the netlist, so the figures hold no wire from the macro's edge to the latches and clock_gen.
+
+Setup and hold are referred to the pins: they are measured from CLK at the macro's CLK pin to A, D, RE and WE at their own pins. In the whole-macro run at tt (bench macro, extracted; the design review's run, not repeated here), a sky130_fd_sc_hd__buf_2 takes 0.22 ns to carry CLK to the macro's pin against 0.07 ns for A0, and a user must budget that difference in the hold: inputs that the user's logic moves 0.15 ns after its own clock edge reach the pins together with CLK and break the 0.1 ns hold. That bench's CLK net also clocks the 16 sky130_fd_sc_hd__dfxtp_1 that capture Q, 1.79 fF each by the kit's Liberty; with those flops on the pin-capacitance bench's CLK (a check outside its committed deck), the buffer's rising delay is 0.229 ns, and into the macro's CLK pin alone it is 0.151 ns. Either way CLK's 25 fF is sixteen times an input's, and a driver of CLK must be sized, or its delay budgeted, for it.
 
 ## Timing
 
