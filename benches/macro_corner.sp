@@ -11,6 +11,9 @@
 .tran 50p {tstop} 0 5n uic
 * KLU solves the large extracted matrices about twice as fast as Sparse 1.3
 .option method=gear klu
+* The bench judges standby current: ngspice's default gmin (1e-12) puts
+* about 2 pA on each junction, a floor under the leakage figure.
+.option gmin=1e-15
 .control
 run
 set wr_singlescale

@@ -56,6 +56,8 @@ The layout script places the kit's device generators and paints the wires betwee
 
 "Self-test runs" are `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, made on 2026-12-25; the figures before it are the same commands on commit 67f4745 (the same as the CI run's).
 
+"gmin runs" are `signoff sim signoff/sram9t.toml macro_corner --corner ff` and `--corner ss`, outside CI, 2026-12-25, once macro_corner set gmin to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction, a floor under a leakage figure). Both ran to the end with 0 bits wrong, in 5.4 and 6.0 minutes of wall time against 5.5 and 6.1 for the same commands with the default gmin (commit 67f4745, which gave the CI run's standby figures again); tt, sf and fs were not run with the smaller gmin.
+
 "Extracted" means the drawn column's extraction with the other blocks as schematic (signoff's table says "on the schematic" for these rows, since the other blocks are schematic); "schematic" means no block drawn; "model" means the real-number model.
 
 | Row | Limit | Result | Netlist | Run |
@@ -64,8 +66,8 @@ The layout script places the kit's device generators and paints the wires betwee
 | function_tt: bits wrong, whole macro, checkerboard and its inverse | 0 | 0 | extracted | CI run, bench macro |
 | function: bits wrong, whole macro, words 0, 5, 10 and 15 | 0 | 0 at tt, ss, ff, sf and fs | extracted | CI run, bench macro_corner |
 | active_current: average supply current at 10 MHz | at most 60 uA | 46.5 uA | extracted | CI run, bench macro |
-| standby: supply current, clock stopped | at most 3 uA | 0.060 uA at ff (array 0.001, periphery 0.059); tt 0.026, ss 0.023, sf 0.020, fs 0.041 | extracted | CI run, bench macro_corner |
-| standby_stretch (stretch) | at most 0.5 uA | 0.060 uA at ff, met | extracted | CI run, bench macro_corner |
+| standby: supply current, clock stopped | at most 3 uA | 0.053 uA at ff (array -0.0004, periphery 0.054) and 0.018 at ss with gmin 1e-15 (gmin runs); with the default gmin ff 0.060 (array 0.001, periphery 0.059), tt 0.026, ss 0.023, sf 0.020, fs 0.041 | extracted | gmin runs and CI run, bench macro_corner |
+| standby_stretch (stretch) | at most 0.5 uA | 0.053 uA at ff, met (0.060 in the CI run) | extracted | gmin runs and CI run, bench macro_corner |
 | read_access: clock to valid Q | at most 6 ns | 2.69 ns at ss (tt 1.74, ff 1.39, sf 2.44, fs 2.17) | extracted | CI run, bench slice |
 | read_access_stretch (stretch) | at most 4 ns | 2.69 ns at ss, met | extracted | CI run, bench slice |
 | read_bits: bits read wrong over mismatch | 0 | 0 in each of 60 samples (20 each at tt, ss, fs) | extracted | CI run, bench slice |

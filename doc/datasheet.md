@@ -10,6 +10,7 @@ Runs named below:
 - **Crossings run**: `make crossings`, recorded in the crossings note, on the circuit of commit 492619b, which the CI run's circuit equals; its ff at -20 C whole-macro run was made again later with the benches' present solver settings.
 - **Self-test runs**: `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, 2026-12-25; the figures before it are the same commands on commit 67f4745, whose self-test is the CI run's.
 - **Pin-capacitance run**: `signoff sim signoff/sram9t.toml pin_cap --corner tt`, outside CI, on the code that added the bench, 2026-12-25; schematic blocks (the input latches, clock_gen and the delay line, none of them drawn). Not run at the other corners.
+- **gmin runs**: `signoff sim signoff/sram9t.toml macro_corner --corner ff` and `--corner ss`, outside CI, 2026-12-25, with the bench's gmin set to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction); the same commands on commit 67f4745 with the default gmin gave the CI run's figures again. tt, sf and fs were not run with the smaller gmin.
 - **Plot runs**: `make -j2 plots`, signoff sim runs under build/plots on the circuit of commit e6042b9; each curve names its run.
 
 ## Pins
@@ -105,8 +106,8 @@ Every binding row of the specification, every own row, and their figure at each 
 | function_tt, whole macro (bits wrong) | 0 | 0 | | | | | extracted | CI run, macro |
 | function, whole macro, four words (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI run, macro_corner |
 | active_current (uA) | at most 60 | 46.5 | | | | | extracted | CI run, macro |
-| standby (uA) | at most 3 at ff | 0.026 | 0.023 | 0.060 | 0.020 | 0.041 | extracted | CI run, macro_corner |
-| standby_stretch (uA) | at most 0.5 at ff | | | 0.060 | | | extracted | CI run, macro_corner |
+| standby (uA) | at most 3 at ff | 0.026 | 0.018 (gmin runs; 0.023 in the CI run) | 0.053 (gmin runs; 0.060 in the CI run) | 0.020 | 0.041 | extracted | CI run and gmin runs, macro_corner |
+| standby_stretch (uA) | at most 0.5 at ff | | | 0.053 (gmin runs; 0.060 in the CI run) | | | extracted | CI run and gmin runs, macro_corner |
 | hold_snm, least over mismatch (mV) | at least 200 at ss | | 578 (-20 C), 592 (85 C) | | | | schematic, the cell alone | CI run, snm |
 | read_energy (% saving) | at least 20 | 22.2 | | | | | extracted, both paths | CI run, energy |
 | model_access (%) | at most 15 | 0.11 | 0.77 | 0.33 | 0.13 | 0.05 | model against extracted | CI run, model |
@@ -164,10 +165,11 @@ Read margin in sigmas at fs: the least split of the mismatch run (106.4 mV) is 5
 | Figure | Value | Condition | Netlist | Run |
 |---|---|---|---|---|
 | Active current | 46.5 uA | tt, 10 MHz, alternating reads and writes of alternating data (the whole checkerboard sequence) | extracted | CI run, macro |
-| Standby, whole macro | 0.060 uA | ff (1.98 V, 85 C), CLK low, mean of the last 100 ns of 600 ns | extracted | CI run, macro_corner |
-| Standby of the array (VDDA) | 0.001 uA | ff | extracted | CI run, macro_corner |
-| Standby of the periphery (VDD) | 0.059 uA | ff | extracted | CI run, macro_corner |
-| Standby at the other corners, whole macro (array, periphery) | tt 0.026 (-0.005, 0.031), ss 0.023 (-0.005, 0.029), sf 0.020 (-0.005, 0.025), fs 0.041 (-0.006, 0.047) uA | CLK low | extracted | CI run, macro_corner |
+| Standby, whole macro | 0.053 uA (0.060 with the default gmin, CI run) | ff (1.98 V, 85 C), CLK low, mean of the last 100 ns of 600 ns | extracted | gmin runs, macro_corner |
+| Standby of the array (VDDA) | -0.0004 uA (0.001, CI run) | ff | extracted | gmin runs, macro_corner |
+| Standby of the periphery (VDD) | 0.054 uA (0.059, CI run) | ff | extracted | gmin runs, macro_corner |
+| Standby at ss, whole macro (array, periphery) | 0.018 (-0.007, 0.025) uA; 0.023 (-0.005, 0.029) with the default gmin, CI run | ss (1.62 V, -20 C), CLK low | extracted | gmin runs, macro_corner |
+| Standby at the other corners, whole macro (array, periphery), default gmin | tt 0.026 (-0.005, 0.031), sf 0.020 (-0.005, 0.025), fs 0.041 (-0.006, 0.047) uA | CLK low | extracted | CI run, macro_corner |
 | Energy of a read and its precharge, self-shutting amplifier | 766 fJ for a read of 1 and a read of 0 together, 383 fJ a read | tt, amplifier, AND, output latch and read-line precharge of one column | extracted | CI run, energy |
 | The same, reference amplifier | 985 fJ for the two reads, 493 fJ a read | tt | extracted | CI run, energy |
 | Saving | 22.2 % | tt | extracted | CI run, energy |
