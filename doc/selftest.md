@@ -44,7 +44,7 @@ A read acts on the rising edge after its launch. Its Q is sampled on the next ri
 
 ## Layout flow
 
-flow/run.tcl runs the stock OpenROAD flow on sky130hd into a work folder outside the sources (build/flow by default), with flow/config.mk and flow/bist.sdc. It times two corners, the slow library at 1.60 V and 100 C, beyond the macro's slow end of 1.62 V and 85 C, and the fast one at 1.95 V and -40 C, the kit's nearest to its fast end of 1.98 V and -20 C, with a 5% derate on cells and nets early and late. The SDC gives the macro's setup and hold as output delays of 0.5 ns and -0.1 ns on A, D, RE and WE, and Q an input delay of 6 ns at most and 1 ns at least, the fastest access of the read after, since Q holds until then. Port budgets count from the mean clock arrival at the block's registers, with which the macro's CLK pin is to be balanced where the two are placed. The flow writes each step's SDC without the derate, so every step that times reads the committed SDC again. The flow bench, benches/bist_flow.tcl, runs the flow and reads the router's violations and the worst setup and hold slack at each corner from the flow's own reports.
+flow/run.tcl runs the stock OpenROAD flow on sky130hd into a work folder outside the sources (build/flow by default), with flow/config.mk and flow/bist.sdc. It times two corners, the slow library at 1.60 V and 100 C, beyond the macro's slow end of 1.62 V and 85 C, and the fast one at 1.95 V and -40 C, the kit's nearest to its fast end of 1.98 V and -20 C, with a 5% derate on cells and nets early and late. The SDC gives the macro's setup and hold as output delays of 0.5 ns and -0.1 ns on A, D, RE and WE, and Q an input delay of 6 ns at most and 1 ns at least, the fastest access of the read after, since Q holds until then. RESET_N is a false path: it reaches only the reset synchroniser, whose release may come at any time, while the synchronised reset's recovery and removal on every other flop are timed on CLK. Port budgets count from the mean clock arrival at the block's registers, with which the macro's CLK pin is to be balanced where the two are placed. The flow writes each step's SDC without the derate, so every step that times reads the committed SDC again. The flow bench, benches/bist_flow.tcl, runs the flow and reads the router's violations and the worst setup and hold slack at each corner from the flow's own reports.
 
 ## Bench
 
