@@ -134,3 +134,11 @@ Fix: each signal is checked with its own $isunknown, string choices are if/else 
 ## Energy bench past its time limit on a loaded machine
 With sixteen write cycles and a read ahead of the measured reads, the energy bench takes about 90 s. A plot run beside a CI run (signoff sim energy at tt, into build/plots) stopped at the bench's 2-minute limit and drew no curve, although the same bench finished in the CI run itself.
 Fix: the energy bench's limit is 6 minutes in the macro's configuration.
+
+## Self-test reset released near CLK's edge
+RESET_N cleared and released every flop of the self-test directly. The flow timed its release as a synchronous input, and the reset's removal check was the worst hold path (+0.039 ns at the slow corner); a tester that released it asynchronously, near CLK's rising edge, could start the march from an unknown state.
+Fix: the release passes through two flops on the rising edge, whose output resets the rest; RESET_N is a false path in the flow and the synchronised reset's removal is timed (+0.052 ns at the fast corner). A run started by the release begins on the third rising edge after it.
+
+## make bench in a fresh clone
+The bench target depended on the netlists alone, so in a fresh clone `make bench` built them and stopped at the missing build/layout/column.gds, which every bench of the macro simulates.
+Fix: the bench target depends on the layout too, and a test reads make's database for the target's prerequisites.
