@@ -56,6 +56,10 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 
 "CI run" is `bash .ci/run` on a clean clone of commit e6042b9 with an empty HOME, made on 2026-12-24: `signoff run -j 6 signoff/column.toml`, then `signoff run -j 6 signoff/sram9t.toml`. The column's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN: every item passed but sense_offset, which stands in signoff/pending with its three recorded attempts. The run exited 0.
 
+"Self-test runs" are `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, made on 2026-12-25; the figures before it are the same commands on commit 67f4745 (the same as the CI run's).
+
+"gmin runs" are `signoff sim signoff/sram9t.toml macro_corner --corner ff` and `--corner ss`, outside CI, 2026-12-25, once macro_corner set gmin to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction, a floor under a leakage figure). Both ran to the end with 0 bits wrong, in 5.4 and 6.0 minutes of wall time against 5.5 and 6.1 for the same commands with the default gmin (commit 67f4745, which gave the CI run's standby figures again); tt, sf and fs were not run with the smaller gmin.
+
 "Extracted" means the drawn column's extraction with the other blocks as schematic (signoff's table says "on the schematic" for these rows, since the other blocks are schematic); "schematic" means no block drawn; "model" means the real-number model.
 
 | Row | Limit | Result | Netlist | Run |
@@ -64,8 +68,8 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 | function_tt: bits wrong, whole macro, checkerboard and its inverse | 0 | 0 | extracted | CI run, bench macro |
 | function: bits wrong, whole macro, words 0, 5, 10 and 15 | 0 | 0 at tt, ss, ff, sf and fs | extracted | CI run, bench macro_corner |
 | active_current: average supply current at 10 MHz | at most 60 uA | 46.5 uA | extracted | CI run, bench macro |
-| standby: supply current, clock stopped | at most 3 uA | 0.060 uA at ff (array 0.001, periphery 0.059); tt 0.026, ss 0.023, sf 0.020, fs 0.041 | extracted | CI run, bench macro_corner |
-| standby_stretch (stretch) | at most 0.5 uA | 0.060 uA at ff, met | extracted | CI run, bench macro_corner |
+| standby: supply current, clock stopped | at most 3 uA | 0.053 uA at ff (array -0.0004, periphery 0.054) and 0.018 at ss with gmin 1e-15 (gmin runs); with the default gmin ff 0.060 (array 0.001, periphery 0.059), tt 0.026, ss 0.023, sf 0.020, fs 0.041 | extracted | gmin runs and CI run, bench macro_corner |
+| standby_stretch (stretch) | at most 0.5 uA | 0.053 uA at ff, met (0.060 in the CI run) | extracted | gmin runs and CI run, bench macro_corner |
 | read_access: clock to valid Q | at most 6 ns | 2.69 ns at ss (tt 1.74, ff 1.39, sf 2.44, fs 2.17) | extracted | CI run, bench slice |
 | read_access_stretch (stretch) | at most 4 ns | 2.69 ns at ss, met | extracted | CI run, bench slice |
 | read_bits: bits read wrong over mismatch | 0 | 0 in each of 60 samples (20 each at tt, ss, fs) | extracted | CI run, bench slice |
@@ -74,11 +78,11 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 | hold_snm: hold noise margin, least over mismatch | at least 200 mV | 578 mV (least of 100 samples, at -20 C) | schematic (the cell alone) | CI run, bench snm |
 | read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 22.2 % (766 fJ against 985 fJ over a read of each value and its precharge) | extracted, both paths | CI run, bench energy |
 | model_access: model against transistors, nominal read | at most 15 % | 0.77 % at ss (model 2.705 ns, transistors 2.685 ns); tt 0.11, ff 0.33, sf 0.13, fs 0.05 % | model against extracted | CI run, bench model |
-| bist_bench: failures of the self-test's bench | 0 | 0 of 9 cases | model and RTL in Icarus | CI run, bench bist |
-| bist_reset: unknown outputs from reset through a run | 0 | 0 | model and RTL in Icarus | CI run, bench bist |
-| bist_routing: routing violations | 0 | 0 | stock flow, sky130hd | CI run, bench bist_flow |
-| bist_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | +0.091 ns (slow) | stock flow, sky130hd | CI run, bench bist_flow |
-| bist_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | +0.039 ns (slow, the reset's removal check) | stock flow, sky130hd | CI run, bench bist_flow |
+| bist_bench: failures of the self-test's bench | 0 | 0 of 10 cases | model and RTL in Icarus | self-test runs, bench bist |
+| bist_reset: unknown outputs from reset through a run | 0 | 0 | model and RTL in Icarus | self-test runs, bench bist |
+| bist_routing: routing violations | 0 | 0 | stock flow, sky130hd | self-test runs, bench bist_flow |
+| bist_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | +0.257 ns (slow; +0.091 before the reset synchroniser) | stock flow, sky130hd | self-test runs, bench bist_flow |
+| bist_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | +0.052 ns (fast, the synchronised reset's removal check; +0.039 at slow before the synchroniser, on RESET_N's own) | stock flow, sky130hd | self-test runs, bench bist_flow |
 | input_setup (own row) | at most 0.5 ns | 0.191 ns at sf (tt 0.101, ss 0.178, ff 0.073, fs 0.079) | extracted | CI run, bench input_timing |
 | input_hold (own row) | at most 0.1 ns | 0.084 ns at sf (tt 0.031, ss 0.071, ff 0.016, fs 0.005) | extracted | CI run, bench input_timing |
 | sense_offset (own row): offset sigma, 50 samples at fs | at most 15 mV | 19.1 mV, missed, listed in signoff/pending with three attempts; 10.9 mV on the schematic | extracted | CI run, bench offset |
@@ -88,6 +92,8 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 The read margin in sigmas at fs: the least split over the samples (106 mV) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0. Without the five outlying offset samples (see signoff/pending), the offset sigma is 11.8 mV and the least split 9.0 sigmas.
 
 The read_energy figure of the CI run before (commit cafb4a8, 15.7 %) came from a start state that the operating point set: the energy bench wrote only the two rows it reads and left the other cells and both output latches where ngspice's operating point put them, and Sparse 1.3 and KLU put them differently (15.7 and 22.9 %). The bench now writes every row and reads once before the measured reads, and the two solvers agree within 0.2 % (see the failures note in the doc folder).
+
+The input pins' capacitance (CLK 25.1 fF, each of A, D, RE and WE 1.54 fF, the largest edge at tt) has no limit and so no row; the pin-capacitance bench prints it and the datasheet quotes it with its run.
 
 The crossings outside CI (ss at 85 C, ff at 1.62 V, ff at -20 C, tt at 1.62 and 1.98 V) are recorded in the crossings note (doc folder): every row that they judged was met, with the drawn column extracted.
 
@@ -102,12 +108,14 @@ Planted faults, each a patch applied to a copy by signoff's faults check (CI run
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of the project's kind. The first writes a checkerboard and its inverse into the whole macro, with the drawn column extracted, and reads them back at typical (about 37 CPU-minutes and 3.3 GB). The second runs the project's own tests.
+Two commands do all the set-up on a fresh machine of the project's kind. The first builds the netlists from the schematics and the column's layout from its script, then writes a checkerboard and its inverse into the whole macro, with the drawn column extracted, and reads them back at typical (about 37 CPU-minutes and 3.3 GB). The second runs the project's own tests; one of them draws a plot and needs gnuplot (`apt-get install -y gnuplot-nox`).
 
 ```
 make bench BENCH=macro CORNER=tt
 make test
 ```
+
+In a fresh clone with an empty HOME (2026-12-25, on the code that made the bench target build the layout), `make bench BENCH=energy CORNER=tt`, the same target with a bench of 25 s in place of the macro's, built the eleven netlists and both GDS files and ended with read_energy met (22.24 %), and `make test` passed every test. The macro's own 37-minute run was not tried that way.
 
 `bash .ci/run` does what CI does: it installs Tcl, make, GNU time and gnuplot, types out the bench stimulus and the energy bench's test inputs (tests/cases/mkenergy.tcl) again and checks that they match the committed files, builds every netlist from the xschem schematics and the column's layout from its script, runs `make test`, runs the sign-off of the column and of the macro, and prints the pending list. `make offset-spread RUN=folder` prints, for each corner of an offset mismatch run that `signoff sim signoff/sram9t.toml offset --out folder` left, the offset's mean, sigma, the largest distance of a sample from the mean in sigmas and the samples beyond 3 sigma. `make crossings` runs the crossings, `make flow` runs the self-test through the stock OpenROAD flow into build/flow, and `make -j2 plots` draws doc/column.png from the layout and the datasheet's curves (doc/read_tt.png, doc/energy_tt.png, doc/butterfly_ss.png, doc/access_corners.png) with doc/plots.tcl from its own signoff sim runs under build/plots (about 7 CPU-minutes; it needs gnuplot, `apt-get install -y gnuplot-nox`).
 
@@ -147,5 +155,6 @@ The CI run from commit e6042b9 took 43 minutes of wall time on 8 cores (column c
 | model | 5 | 2 min | 3 min |
 | bist | 1 | 1.5 min | 1 min |
 | bist_flow | 1 | 3.4 min | 10 min |
+| pin_cap | no row | 13 s at tt, outside CI; not yet timed in CI | new |
 
 The benches solve with KLU. The whole-macro run at tt took 77 minutes with Sparse 1.3 in the CI run before; on macro_corner at tt KLU took 8.5 minutes against Sparse's 19.1 with the same figures (signoff sim outside CI). The energy bench now writes all sixteen rows and reads once before it measures, which made it nine times longer.

@@ -8,6 +8,9 @@ Runs named below:
 
 - **CI run**: `bash .ci/run` on a clean clone of commit e6042b9, 2026-12-24, with an empty HOME: `signoff run -j 6` of the column's configuration (SIGNOFF PASS) and of the macro's (SIGNOFF OPEN, with sense_offset alone missed and listed in signoff/pending). Every transistor figure of the macro's configuration in that run simulates the drawn column's capacitance-only extraction with the other blocks as schematic.
 - **Crossings run**: `make crossings`, recorded in the crossings note, on the circuit of commit 492619b, which the CI run's circuit equals; its ff at -20 C whole-macro run was made again later with the benches' present solver settings.
+- **Self-test runs**: `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, 2026-12-25; the figures before it are the same commands on commit 67f4745, whose self-test is the CI run's.
+- **Pin-capacitance run**: `signoff sim signoff/sram9t.toml pin_cap --corner tt`, outside CI, on the code that added the bench, 2026-12-25; schematic blocks (the input latches, clock_gen and the delay line, none of them drawn). Not run at the other corners.
+- **gmin runs**: `signoff sim signoff/sram9t.toml macro_corner --corner ff` and `--corner ss`, outside CI, 2026-12-25, with the bench's gmin set to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction); the same commands on commit 67f4745 with the default gmin gave the CI run's figures again. tt, sf and fs were not run with the smaller gmin.
 - **Plot runs**: `make -j2 plots`, signoff sim runs under build/plots on the circuit of commit e6042b9; each curve names its run.
 
 ## Pins
@@ -25,6 +28,22 @@ Runs named below:
 | VSS | supply | | Ground |
 
 The self-test's pins (TEST, RESET_N, DONE, PASS, FAIL_ADDR) are on the self-test block, not on the macro; the self-test note describes them.
+
+### Input capacitance
+
+The charge that a sky130_fd_sc_hd__buf_2 puts into the pin over an edge of 100 ps at its input, over VDD, at tt (1.8 V, 25 C). The pin-capacitance bench simulates only what the top netlist hangs on the input pins, with its wire loads: the 22 input latches on LG, clock_gen with the delay line, and the LG, PCH_B, SE and WD wires. Each of A, D, RE and WE drives one input latch and nothing else, so A0 stands for A1 to A3 and D0 for D1 to D15, and RE and WE read the same. CLK drives only clock_gen's gates.
+
+| Pin | Capacitance, largest edge (fF) | Least edge (fF) | Edges measured | buf_2 delay into the pin, rise and fall (ns) | Run |
+|---|---|---|---|---|---|
+| CLK | 25.1 (falling, in a write) | 22.45 (rising, idle) | rise and fall in an idle, a read and a write cycle | 0.151 and 0.150 (idle) to 0.153 (write) | Pin-capacitance run, schematic |
+| A (A0) | 1.54 (falling, latches open) | 1.37 (rising, latches closed) | rise and fall with the latches open (CLK low) and closed (CLK high) | 0.073 and 0.105 | Pin-capacitance run, schematic |
+| D (D0) | 1.54 | 1.37 | as A | 0.073 and 0.105 | Pin-capacitance run, schematic |
+| RE | 1.54 | 1.37 | as A | 0.073 and 0.105 | Pin-capacitance run, schematic |
+| WE | 1.54 | 1.37 | as A | 0.073 and 0.105 | Pin-capacitance run, schematic |
+
+The gates on PCH_B, SE, WD, RDEN and WREN in the columns and row drivers are not in the bench; they sit three or more stages behind CLK's gates. The pins have no wire of their own in the netlist, so the figures hold no wire from the macro's edge to the latches and clock_gen.
+
+Setup and hold are referred to the pins: they are measured from CLK at the macro's CLK pin to A, D, RE and WE at their own pins. In the whole-macro run at tt (bench macro, extracted; the design review's run, not repeated here), a sky130_fd_sc_hd__buf_2 takes 0.22 ns to carry CLK to the macro's pin against 0.07 ns for A0, and a user must budget that difference in the hold: inputs that the user's logic moves 0.15 ns after its own clock edge reach the pins together with CLK and break the 0.1 ns hold. That bench's CLK net also clocks the 16 sky130_fd_sc_hd__dfxtp_1 that capture Q, 1.79 fF each by the kit's Liberty; with those flops on the pin-capacitance bench's CLK (a check outside its committed deck), the buffer's rising delay is 0.229 ns, and into the macro's CLK pin alone it is 0.151 ns. Either way CLK's 25 fF is sixteen times an input's, and a driver of CLK must be sized, or its delay budgeted, for it.
 
 ## Timing
 
@@ -87,8 +106,8 @@ Every binding row of the specification, every own row, and their figure at each 
 | function_tt, whole macro (bits wrong) | 0 | 0 | | | | | extracted | CI run, macro |
 | function, whole macro, four words (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI run, macro_corner |
 | active_current (uA) | at most 60 | 46.5 | | | | | extracted | CI run, macro |
-| standby (uA) | at most 3 at ff | 0.026 | 0.023 | 0.060 | 0.020 | 0.041 | extracted | CI run, macro_corner |
-| standby_stretch (uA) | at most 0.5 at ff | | | 0.060 | | | extracted | CI run, macro_corner |
+| standby (uA) | at most 3 at ff | 0.026 | 0.018 (gmin runs; 0.023 in the CI run) | 0.053 (gmin runs; 0.060 in the CI run) | 0.020 | 0.041 | extracted | CI run and gmin runs, macro_corner |
+| standby_stretch (uA) | at most 0.5 at ff | | | 0.053 (gmin runs; 0.060 in the CI run) | | | extracted | CI run and gmin runs, macro_corner |
 | hold_snm, least over mismatch (mV) | at least 200 at ss | | 578 (-20 C), 592 (85 C) | | | | schematic, the cell alone | CI run, snm |
 | read_energy (% saving) | at least 20 | 22.2 | | | | | extracted, both paths | CI run, energy |
 | model_access (%) | at most 15 | 0.11 | 0.77 | 0.33 | 0.13 | 0.05 | model against extracted | CI run, model |
@@ -97,11 +116,11 @@ Every binding row of the specification, every own row, and their figure at each 
 | sense_offset, sigma over 50 samples (mV) | at most 15 | | | | | 19.1, missed | extracted | CI run, offset |
 | sense_offset_mean (mV) | within 5 of zero | | | | | +4.5 | extracted | CI run, offset |
 | read_split, mean less 3 sigma over 20 samples (mV) | at least 75 | | | | | 98.0 | extracted | CI run, slice |
-| bist_bench (failures) | 0 | 0 | | | | | model and RTL in Icarus | CI run, bist |
-| bist_reset (unknown outputs) | 0 | 0 | | | | | model and RTL in Icarus | CI run, bist |
-| bist_routing (violations) | 0 | 0 | | | | | stock flow, sky130hd | CI run, bist_flow |
-| bist_setup (ns of slack) | at least 0 | +0.091, worst of slow and fast | | | | | stock flow, sky130hd | CI run, bist_flow |
-| bist_hold (ns of slack) | at least 0 | +0.039, worst of slow and fast | | | | | stock flow, sky130hd | CI run, bist_flow |
+| bist_bench (failures) | 0 | 0 | | | | | model and RTL in Icarus | Self-test runs, bist |
+| bist_reset (unknown outputs) | 0 | 0 | | | | | model and RTL in Icarus | Self-test runs, bist |
+| bist_routing (violations) | 0 | 0 | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
+| bist_setup (ns of slack) | at least 0 | +0.257, worst of slow and fast | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
+| bist_hold (ns of slack) | at least 0 | +0.052, worst of slow and fast | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
 
 The drawn column alone (the column's configuration, bench column) wrote and read both values in rows 0 and 15 with 0 bits wrong at all five corners in the CI run. sense_offset is the one row missed: it stands in signoff/pending with three recorded attempts and its analysis.
 
@@ -146,10 +165,11 @@ Read margin in sigmas at fs: the least split of the mismatch run (106.4 mV) is 5
 | Figure | Value | Condition | Netlist | Run |
 |---|---|---|---|---|
 | Active current | 46.5 uA | tt, 10 MHz, alternating reads and writes of alternating data (the whole checkerboard sequence) | extracted | CI run, macro |
-| Standby, whole macro | 0.060 uA | ff (1.98 V, 85 C), CLK low, mean of the last 100 ns of 600 ns | extracted | CI run, macro_corner |
-| Standby of the array (VDDA) | 0.001 uA | ff | extracted | CI run, macro_corner |
-| Standby of the periphery (VDD) | 0.059 uA | ff | extracted | CI run, macro_corner |
-| Standby at the other corners, whole macro (array, periphery) | tt 0.026 (-0.005, 0.031), ss 0.023 (-0.005, 0.029), sf 0.020 (-0.005, 0.025), fs 0.041 (-0.006, 0.047) uA | CLK low | extracted | CI run, macro_corner |
+| Standby, whole macro | 0.053 uA (0.060 with the default gmin, CI run) | ff (1.98 V, 85 C), CLK low, mean of the last 100 ns of 600 ns | extracted | gmin runs, macro_corner |
+| Standby of the array (VDDA) | -0.0004 uA (0.001, CI run) | ff | extracted | gmin runs, macro_corner |
+| Standby of the periphery (VDD) | 0.054 uA (0.059, CI run) | ff | extracted | gmin runs, macro_corner |
+| Standby at ss, whole macro (array, periphery) | 0.018 (-0.007, 0.025) uA; 0.023 (-0.005, 0.029) with the default gmin, CI run | ss (1.62 V, -20 C), CLK low | extracted | gmin runs, macro_corner |
+| Standby at the other corners, whole macro (array, periphery), default gmin | tt 0.026 (-0.005, 0.031), sf 0.020 (-0.005, 0.025), fs 0.041 (-0.006, 0.047) uA | CLK low | extracted | CI run, macro_corner |
 | Energy of a read and its precharge, self-shutting amplifier | 766 fJ for a read of 1 and a read of 0 together, 383 fJ a read | tt, amplifier, AND, output latch and read-line precharge of one column | extracted | CI run, energy |
 | The same, reference amplifier | 985 fJ for the two reads, 493 fJ a read | tt | extracted | CI run, energy |
 | Saving | 22.2 % | tt | extracted | CI run, energy |
@@ -203,9 +223,9 @@ rtl/bist.sv runs March C- over the sixteen words with all-zero and all-one data,
 | March | M0 up w0; M1 up r0 w1; M2 up r1 w0; M3 down r0 w1; M4 down r1 w0; M5 up r0, with 0 and 1 as 0x0000 and 0xFFFF | |
 | Length of a run | 160 operations and 2 cycles to sample and compare the last read, 162 rising edges from the start to DONE, 1.30 us at an 8 ns cycle | |
 | Launch of A, D, RE and WE | flops on CLK's falling edge through a multiplexer ahead of the macro's pins, so the macro's hold is met by the whole high phase | |
-| Bench | 9 cases in Icarus around the model with typical parameters made in the same run: fault-free (the reset test), a cell stuck at 0, one stuck at 1, a cell that cannot fall, a coupled pair, a write that also writes a second word, TEST dropped in a run, a reset in a run, and an input moved inside the model's hold; 0 failures, first failing addresses 6, 11, 4, 12, 10 and 3 as March C-'s order predicts | CI run, bist |
-| Reset test | 0 unknown outputs from reset through a whole run | CI run, bist |
-| Stock flow, sky130hd, slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries, 5 % derate, 8 ns clock | 0 routing violations; worst setup slack +0.091 ns and hold slack +0.039 ns, both at the slow corner | CI run, bist_flow |
+| Bench | 10 cases in Icarus around the model with typical parameters made in the same run: fault-free (the reset test), a cell stuck at 0, one stuck at 1, a cell that cannot fall, a coupled pair, a write that also writes a second word, TEST dropped in a run, a reset in a run released in a low phase, one released 0.05 ns after a rising edge (inside its hold window), and an input moved inside the model's hold; 0 failures, first failing addresses 6, 11, 4, 12, 10 and 3 as March C-'s order predicts, and both reset releases start a clean run on the third rising edge after RESET_N rises | Self-test runs, bist |
+| Reset | Asserted asynchronously, released through a synchroniser of two flops on the rising edge; 0 unknown outputs from reset through a whole run | Self-test runs, bist |
+| Stock flow, sky130hd, slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries, 5 % derate, 8 ns clock | 0 routing violations; worst setup slack +0.257 ns (slow) and hold slack +0.052 ns (fast, the synchronised reset's removal check on a rising-edge flop); +0.091 and +0.039 ns, both slow, before the synchroniser | Self-test runs, bist_flow |
 
 ## Planted faults
 
