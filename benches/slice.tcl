@@ -81,6 +81,80 @@ proc slice::fall_margin {table rows vdd gate} {
     return $least
 }
 
+# Delay of the tail loop in ps, the largest over the reads: from the lower
+# of DB and DBB falling through 0.7 VDD to the tail gate falling through
+# 0.3 V. 0.7 VDD stands in for the AND's threshold, VDD less an lvt PMOS
+# threshold. The first crossing after the read's edge counts, since the
+# AND's X node holds once charged; one ahead of the tail's rise puts that
+# rise in the delay.
+proc slice::loop_delay {table rows vdd tail db dbb} {
+    set times [waves::column $table time]
+    set gate [waves::column $table $tail]
+    set lower [lmap b [waves::column $table $db] c [waves::column $table $dbb] {expr {min($b, $c)}}]
+    set level [expr {0.7 * $vdd}]
+    set worst ""
+    foreach row $rows end [sequence::window_ends $rows $times] {
+        lassign $row op - - rise
+        if {$op ne "R"} {
+            continue
+        }
+        set from [expr {$rise * 1e-9}]
+        set to [expr {$end * 1e-9}]
+        set on [waves::crossings $times $gate 0.3 rise $from $to]
+        if {$on eq ""} {
+            error "TAIL never rises through 0.3 V in the read at $rise ns"
+        }
+        set off [waves::crossings $times $gate 0.3 fall [lindex $on 0] $to]
+        if {$off eq ""} {
+            error "TAIL never falls below 0.3 V after rising in the read at $rise ns"
+        }
+        set off [lindex $off 0]
+        set crossed [waves::crossings $times $lower $level fall $from $off]
+        if {$crossed eq ""} {
+            error "neither DB nor DBB falls through [format %.3g $level] V before TAIL falls in the read at $rise ns"
+        }
+        set delay [expr {($off - [lindex $crossed 0]) * 1e12}]
+        set worst [expr {$worst eq "" ? $delay : max($worst, $delay)}]
+    }
+    if {$worst eq ""} {
+        error "no read, so there is no loop delay"
+    }
+    return $worst
+}
+
+# Split of DB and DBB as the output latch's enable rises through half the
+# supply: the least |DB - DBB| over the reads in mV, and the reads whose
+# sign of DB - DBB differs from the data read (Q is 1 where DB > DBB).
+proc slice::en_split {table rows vdd en db dbb} {
+    set times [waves::column $table time]
+    set enable [waves::column $table $en]
+    set db_values [waves::column $table $db]
+    set dbb_values [waves::column $table $dbb]
+    set least ""
+    set errors 0
+    foreach row $rows end [sequence::window_ends $rows $times] {
+        lassign $row op - data rise
+        if {$op ne "R"} {
+            continue
+        }
+        set edges [waves::crossings $times $enable [expr {$vdd / 2}] rise [expr {$rise * 1e-9}] [expr {$end * 1e-9}]]
+        if {$edges eq ""} {
+            error "EN never rises through [format %.3g [expr {$vdd / 2}]] V in the read at $rise ns"
+        }
+        set at [lindex $edges 0]
+        set split [expr {[waves::value_at $times $db_values $at] - [waves::value_at $times $dbb_values $at]}]
+        if {($split > 0) != ($data & 1)} {
+            incr errors
+        }
+        set split [expr {abs($split) * 1e3}]
+        set least [expr {$least eq "" ? $split : min($least, $split)}]
+    }
+    if {$least eq ""} {
+        error "no read, so there is no split at EN"
+    }
+    return [list $least $errors]
+}
+
 # Latest rise of the latch gate LG after the CLK edge, in ns: the input
 # latches close then, so A, D, RE and WE must be held about this long.
 proc slice::latch_close {table rows vdd} {
@@ -104,36 +178,59 @@ proc slice::latch_close {table rows vdd} {
     return $latest
 }
 
+# Runs script in the caller and keeps its values under names in the
+# caller's figures, or its error in the caller's failures, so that one
+# failed measure still leaves the others printed.
+proc slice::measure {names script} {
+    upvar 1 figures figures failures failures
+    if {[catch {uplevel 1 $script} values]} {
+        lappend failures "[join $names {, }]: $values"
+        return
+    }
+    if {[llength $names] == 1} {
+        set values [list $values]
+    }
+    foreach name $names value $values {
+        dict set figures $name $value
+    }
+}
+
+# Figures of a run and the measures that failed, as {figures failures}.
 proc slice::main {folder sequence_file vdd {form schematic}} {
     set cells [slice::cells $form]
     set table [waves::read [file join $folder slice.dat]]
     set rows [waves::sequence $sequence_file]
     set reads [lmap row $rows {expr {[lindex $row 0] eq "R" ? $row : [continue]}}]
+    lassign [lmap net {tail db dbb xout.en} {format v(%s) [nets::inner $form xcolumn.$net]}] tail db dbb en
+    set figures {}
+    set failures {}
 
-    set rd_pulses 0
-    foreach row $reads count [sequence::pulses $table $reads v(rd[lindex $row 1]) [expr {$vdd / 2}]] {
-        set rd_pulses [expr {max($rd_pulses, $count)}]
+    slice::measure access_ns {sequence::access $table $rows $vdd {v(q)} 1}
+    slice::measure bit_errors {sequence::bit_errors $table $rows $vdd {v(q)}}
+    slice::measure write_ns {sequence::write_time $table $rows $vdd $cells}
+    slice::measure tail_restarts {sequence::tail_restarts $table $rows $tail}
+    slice::measure se_split_mv {slice::se_split $table $rows $vdd}
+    slice::measure low_rbl_v {slice::lowest_bitline $table $rows}
+    slice::measure rd_pulses {
+        set rd_pulses 0
+        foreach row $reads count [sequence::pulses $table $reads v(rd[lindex $row 1]) [expr {$vdd / 2}]] {
+            set rd_pulses [expr {max($rd_pulses, $count)}]
+        }
+        set rd_pulses
     }
-    set se_pulses [tcl::mathfunc::max {*}[sequence::pulses $table $reads v(se) [expr {$vdd / 2}]]]
-
-    return [list \
-        access_ns [sequence::access $table $rows $vdd {v(q)} 1] \
-        bit_errors [sequence::bit_errors $table $rows $vdd {v(q)}] \
-        write_ns [sequence::write_time $table $rows $vdd $cells] \
-        tail_restarts [sequence::tail_restarts $table $rows v(xcolumn.tail)] \
-        se_split_mv [slice::se_split $table $rows $vdd] \
-        low_rbl_v [slice::lowest_bitline $table $rows] \
-        rd_pulses $rd_pulses \
-        se_pulses $se_pulses \
-        pch_margin_ns [slice::fall_margin $table $rows $vdd v(pch_b)] \
-        lg_margin_ns [slice::fall_margin $table $rows $vdd v(lg)] \
-        latch_close_ns [slice::latch_close $table $rows $vdd]]
+    slice::measure se_pulses {tcl::mathfunc::max {*}[sequence::pulses $table $reads v(se) [expr {$vdd / 2}]]}
+    slice::measure pch_margin_ns {slice::fall_margin $table $rows $vdd v(pch_b)}
+    slice::measure lg_margin_ns {slice::fall_margin $table $rows $vdd v(lg)}
+    slice::measure latch_close_ns {slice::latch_close $table $rows $vdd}
+    slice::measure loop_ps {slice::loop_delay $table $rows $vdd $tail $db $dbb}
+    slice::measure {en_split_mv en_sign_errors} {slice::en_split $table $rows $vdd $en $db $dbb}
+    return [list $figures $failures]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "slice.tcl"} {
     if {[catch {
-        set form [nets::form [file join $::env(SIGNOFF_DIR) cells.spice]]
-        set figures [slice::main $::env(SIGNOFF_DIR) [file join [file dirname [info script]] slice_sequence.txt] $::env(SIGNOFF_VDD) $form]
+        set form [nets::deck_form [file join $::env(SIGNOFF_DIR) cells.spice]]
+        lassign [slice::main $::env(SIGNOFF_DIR) [file join [file dirname [info script]] slice_sequence.txt] $::env(SIGNOFF_VDD) $form] figures failures
     } message]} {
         puts stderr "slice: $message"
         exit 1
@@ -141,4 +238,8 @@ if {[info exists argv0] && [file tail $argv0] eq "slice.tcl"} {
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }
+    foreach failure $failures {
+        puts stderr "slice: $failure"
+    }
+    exit [expr {[llength $failures] > 0}]
 }
