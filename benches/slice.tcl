@@ -86,13 +86,17 @@ proc slice::fall_margin {table rows vdd gate} {
 # 0.3 V. 0.7 VDD stands in for the AND's threshold, VDD less an lvt PMOS
 # threshold. The first crossing after the read's edge counts, since the
 # AND's X node holds once charged; one ahead of the tail's rise puts that
-# rise in the delay.
+# rise in the delay. A read whose low line is already past the AND's
+# threshold keeps its tail shut, and the output latch takes its data at
+# SE's fall: such reads are counted, not measured. Returns the delay and
+# that count.
 proc slice::loop_delay {table rows vdd tail db dbb} {
     set times [waves::column $table time]
     set gate [waves::column $table $tail]
     set lower [lmap b [waves::column $table $db] c [waves::column $table $dbb] {expr {min($b, $c)}}]
     set level [expr {0.7 * $vdd}]
     set worst ""
+    set unopened 0
     foreach row $rows end [sequence::window_ends $rows $times] {
         lassign $row op - - rise
         if {$op ne "R"} {
@@ -102,7 +106,8 @@ proc slice::loop_delay {table rows vdd tail db dbb} {
         set to [expr {$end * 1e-9}]
         set on [waves::crossings $times $gate 0.3 rise $from $to]
         if {$on eq ""} {
-            error "TAIL never rises through 0.3 V in the read at $rise ns"
+            incr unopened
+            continue
         }
         set off [waves::crossings $times $gate 0.3 fall [lindex $on 0] $to]
         if {$off eq ""} {
@@ -117,9 +122,9 @@ proc slice::loop_delay {table rows vdd tail db dbb} {
         set worst [expr {$worst eq "" ? $delay : max($worst, $delay)}]
     }
     if {$worst eq ""} {
-        error "no read, so there is no loop delay"
+        error "no read opened its tail, so there is no loop delay ($unopened reads kept it shut)"
     }
-    return $worst
+    list $worst $unopened
 }
 
 # Split of DB and DBB as the output latch's enable rises through half the
@@ -222,7 +227,7 @@ proc slice::main {folder sequence_file vdd {form schematic}} {
     slice::measure pch_margin_ns {slice::fall_margin $table $rows $vdd v(pch_b)}
     slice::measure lg_margin_ns {slice::fall_margin $table $rows $vdd v(lg)}
     slice::measure latch_close_ns {slice::latch_close $table $rows $vdd}
-    slice::measure loop_ps {slice::loop_delay $table $rows $vdd $tail $db $dbb}
+    slice::measure {loop_ps tail_unopened} {slice::loop_delay $table $rows $vdd $tail $db $dbb}
     slice::measure {en_split_mv en_sign_errors} {slice::en_split $table $rows $vdd $en $db $dbb}
     return [list $figures $failures]
 }

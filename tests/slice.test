@@ -85,21 +85,21 @@ set high_rail {0 1.8}
 
 test loop-known "DBB at 11.30 ns and the tail at 11.55 ns give 250 ps" -body {
     set table [make_table [list v(xcolumn.tail) $tail_pair v(xcolumn.db) $high_rail v(xcolumn.dbb) $low_250]]
-    format %.1f [slice::loop_delay $table $one_read 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)]
-} -result 250.0
+    lmap value [slice::loop_delay $table $one_read 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)] {format %.1f $value}
+} -result {250.0 0.0}
 
 test loop-worst "the longer loop of two reads, whichever output falls, in either order" -body {
     set long_first [make_table [list v(xcolumn.tail) $tail_pair v(xcolumn.db) $low_100 v(xcolumn.dbb) $low_250]]
     set short_first [make_table [list v(xcolumn.tail) {0 0 11.0 0 11.1 1.8 11.35 1.8 11.41 0 21.0 0 21.1 1.8 21.4 1.8 21.46 0} \
         v(xcolumn.db) {0 1.8 21.1 1.8 21.3 0.72 25.5 0.72 25.6 1.8} v(xcolumn.dbb) {0 1.8 11.2 1.8 11.4 0.72 15.5 0.72 15.6 1.8}]]
-    list [format %.1f [slice::loop_delay $long_first $two_reads 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)]] \
-        [format %.1f [slice::loop_delay $short_first $two_reads 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)]]
+    list [format %.1f [lindex [slice::loop_delay $long_first $two_reads 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)] 0]] \
+        [format %.1f [lindex [slice::loop_delay $short_first $two_reads 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)] 0]]
 } -result {250.0 250.0}
 
 test loop-first-crossing "the first fall of the lower output counts, not a later one after a dip" -body {
     set table [make_table [list v(xcolumn.tail) $tail_pair v(xcolumn.db) $high_rail \
         v(xcolumn.dbb) {0 1.8 11.2 1.8 11.4 0.72 11.45 1.5 11.48 0.72 15.5 0.72 15.6 1.8}]]
-    format %.1f [slice::loop_delay $table $one_read 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)]
+    format %.1f [lindex [slice::loop_delay $table $one_read 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)] 0]
 } -result 250.0
 
 test loop-tail-stays "a tail that never falls below 0.3 V after rising fails" -body {
@@ -107,10 +107,16 @@ test loop-tail-stays "a tail that never falls below 0.3 V after rising fails" -b
     slice::loop_delay $table $one_read 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)
 } -returnCodes error -match glob -result "TAIL never falls below 0.3 V after rising in the read at 10.05 ns"
 
-test loop-tail-never "a tail that never rises fails" -body {
+test loop-tail-never "a read whose tail never rises is counted, and the other read is measured" -body {
+    set table [make_table [list v(xcolumn.tail) {0 0 21.0 0 21.1 1.8 21.4 1.8 21.46 0} \
+        v(xcolumn.db) {0 1.8 21.1 1.8 21.3 0.72 25.5 0.72 25.6 1.8} v(xcolumn.dbb) {0 1.8 11.0 1.8 11.2 0.5 15.5 0.5 15.6 1.8}]]
+    lmap value [slice::loop_delay $table $two_reads 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)] {format %.1f $value}
+} -result {250.0 1.0}
+
+test loop-tail-never-all "a run in which no read opens its tail fails" -body {
     set table [make_table [list v(xcolumn.tail) {0 0.1} v(xcolumn.db) $high_rail v(xcolumn.dbb) $low_250]]
     slice::loop_delay $table $one_read 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)
-} -returnCodes error -match glob -result "TAIL never rises*"
+} -returnCodes error -match glob -result "no read opened its tail*1 reads kept it shut*"
 
 test loop-no-crossing "outputs that stay above 0.7 VDD until the tail falls fail" -body {
     set table [make_table [list v(xcolumn.tail) $tail_pair v(xcolumn.db) $high_rail v(xcolumn.dbb) {0 1.8 11.2 1.8 11.4 1.3 11.6 1.3 12.0 0.72}]]
