@@ -158,7 +158,7 @@ Xgate VSS WL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=15
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 .ic v(xcolumn.xout.lq)={vdd} v(xcolumn.xout.lqb)=0
 
-.save v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(xcolumn.DB) v(xcolumn.DBB) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(LG) v(RBL) v(RBLB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD) v(xcolumn.xout.en)
+.save v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(xcolumn.DB) v(xcolumn.DBB) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(LG) v(RBL) v(RBLB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD)
 .tran 50p {tstop} 0 2n
 * KLU solves the large extracted matrices about twice as fast as Sparse 1.3
 .option method=gear klu
@@ -166,14 +166,6 @@ Xgate VSS WL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=15
 run
 set wr_singlescale
 set wr_vecnames
-set vectors = ( v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(xcolumn.DB) v(xcolumn.DBB) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(LG) v(RBL) v(RBLB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD) )
-* The output latch's enable, absent from a latch enabled by SE alone: wrdata
-* would write nothing for a missing vector, so it is left out and the post
-* fails the measures that need it. "$?&" must be quoted to test a vector.
-set has_en = "$?&xcolumn.xout.en"
-if $has_en = 1
-set vectors = ( $vectors v(xcolumn.xout.en) )
-end
-wrdata slice.dat $vectors
+wrdata slice.dat v(CLK) v(Q) v(SE) v(xcolumn.TAIL) v(xcolumn.DB) v(xcolumn.DBB) v(RD0) v(RD15) v(WR0) v(WR15) v(PCH_B) v(LG) v(RBL) v(RBLB) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(WD)
 .endc
 .end

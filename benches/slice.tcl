@@ -127,39 +127,6 @@ proc slice::loop_delay {table rows vdd tail db dbb} {
     list $worst $unopened
 }
 
-# Split of DB and DBB as the output latch's enable rises through half the
-# supply: the least |DB - DBB| over the reads in mV, and the reads whose
-# sign of DB - DBB differs from the data read (Q is 1 where DB > DBB).
-proc slice::en_split {table rows vdd en db dbb} {
-    set times [waves::column $table time]
-    set enable [waves::column $table $en]
-    set db_values [waves::column $table $db]
-    set dbb_values [waves::column $table $dbb]
-    set least ""
-    set errors 0
-    foreach row $rows end [sequence::window_ends $rows $times] {
-        lassign $row op - data rise
-        if {$op ne "R"} {
-            continue
-        }
-        set edges [waves::crossings $times $enable [expr {$vdd / 2}] rise [expr {$rise * 1e-9}] [expr {$end * 1e-9}]]
-        if {$edges eq ""} {
-            error "EN never rises through [format %.3g [expr {$vdd / 2}]] V in the read at $rise ns"
-        }
-        set at [lindex $edges 0]
-        set split [expr {[waves::value_at $times $db_values $at] - [waves::value_at $times $dbb_values $at]}]
-        if {($split > 0) != ($data & 1)} {
-            incr errors
-        }
-        set split [expr {abs($split) * 1e3}]
-        set least [expr {$least eq "" ? $split : min($least, $split)}]
-    }
-    if {$least eq ""} {
-        error "no read, so there is no split at EN"
-    }
-    return [list $least $errors]
-}
-
 # Latest rise of the latch gate LG after the CLK edge, in ns: the input
 # latches close then, so A, D, RE and WE must be held about this long.
 proc slice::latch_close {table rows vdd} {
@@ -206,7 +173,7 @@ proc slice::main {folder sequence_file vdd {form schematic}} {
     set table [waves::read [file join $folder slice.dat]]
     set rows [waves::sequence $sequence_file]
     set reads [lmap row $rows {expr {[lindex $row 0] eq "R" ? $row : [continue]}}]
-    lassign [lmap net {tail db dbb xout.en} {format v(%s) [nets::inner $form xcolumn.$net]}] tail db dbb en
+    lassign [lmap net {tail db dbb} {format v(%s) [nets::inner $form xcolumn.$net]}] tail db dbb
     set figures {}
     set failures {}
 
@@ -228,7 +195,6 @@ proc slice::main {folder sequence_file vdd {form schematic}} {
     slice::measure lg_margin_ns {slice::fall_margin $table $rows $vdd v(lg)}
     slice::measure latch_close_ns {slice::latch_close $table $rows $vdd}
     slice::measure {loop_ps tail_unopened} {slice::loop_delay $table $rows $vdd $tail $db $dbb}
-    slice::measure {en_split_mv en_sign_errors} {slice::en_split $table $rows $vdd $en $db $dbb}
     return [list $figures $failures]
 }
 

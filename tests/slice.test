@@ -128,46 +128,6 @@ test loop-missing "a table without DB fails" -body {
     slice::loop_delay $table $one_read 1.8 v(xcolumn.tail) v(xcolumn.db) v(xcolumn.dbb)
 } -returnCodes error -match glob -result "no vector v(xcolumn.db)*"
 
-# SPLIT AT THE OUTPUT LATCH'S ENABLE
-# EN rises through 0.9 V at 11.65 and 21.65 ns. One read of 1 sees DB at
-# 1.7 V and DBB at 0.95 V then (+750 mV), one read of 0 DB at 1.5 V and DBB
-# at 1.75 V (-250 mV).
-set en_pair {0 0 11.6 0 11.7 1.8 15.5 1.8 15.6 0 21.6 0 21.7 1.8 25.5 1.8 25.6 0}
-set one_then_zero {{R 0 1 10.05 15.05} {R 15 0 20.05 25.05}}
-set zero_then_one {{R 0 0 10.05 15.05} {R 15 1 20.05 25.05}}
-set large_first [make_table [list v(xcolumn.xout_en) $en_pair \
-    v(xcolumn.db) {0 1.7 15.5 1.7 15.6 1.8 21.5 1.8 21.8 1.2 25.5 1.2 25.6 1.8} \
-    v(xcolumn.dbb) {0 1.7 11.5 1.7 11.7 0.7 15.5 0.7 15.6 1.75}]]
-set small_first [make_table [list v(xcolumn.xout_en) $en_pair \
-    v(xcolumn.db) {0 1.8 11.5 1.8 11.8 1.2 15.5 1.2 15.6 1.7} \
-    v(xcolumn.dbb) {0 1.75 15.6 1.75 15.7 1.7 21.5 1.7 21.7 0.7}]]
-
-proc en_figures {table reads} {
-    lmap value [slice::en_split $table $reads 1.8 v(xcolumn.xout_en) v(xcolumn.db) v(xcolumn.dbb)] {format %.0f $value}
-}
-
-test en-known "DB 1.7 V and DBB 0.95 V as EN crosses half the supply give 750 mV" -body {
-    en_figures $large_first {{R 0 1 10.05 15.05}}
-} -result {750 0}
-
-test en-least "the smaller split of two reads, in either order, with both signs right" -body {
-    list [en_figures $large_first $one_then_zero] [en_figures $small_first $zero_then_one]
-} -result {{250 0} {250 0}}
-
-test en-sign "a read whose DB - DBB disagrees with its data counts, each read apart" -body {
-    list [en_figures $large_first $zero_then_one] [en_figures $large_first {{R 0 1 10.05 15.05} {R 15 1 20.05 25.05}}]
-} -result {{250 2} {250 1}}
-
-test en-missing "a table without EN fails, naming the vector" -body {
-    set table [make_table [list v(xcolumn.db) {0 1.7} v(xcolumn.dbb) {0 1.7}]]
-    slice::en_split $table $one_read 1.8 v(xcolumn.xout_en) v(xcolumn.db) v(xcolumn.dbb)
-} -returnCodes error -match glob -result "no vector v(xcolumn.xout_en)*"
-
-test en-never "a read in which EN never rises fails" -body {
-    set table [make_table [list v(xcolumn.xout_en) {0 0 11.6 0 11.7 0.8} v(xcolumn.db) {0 1.7} v(xcolumn.dbb) {0 1.0}]]
-    slice::en_split $table $one_read 1.8 v(xcolumn.xout_en) v(xcolumn.db) v(xcolumn.dbb)
-} -returnCodes error -match glob -result "EN never rises through 0.9 V in the read at 10.05 ns"
-
 # FAILED MEASURES
 test measure-apart "a failed measure is kept with its names, and the others' values stand" -body {
     set figures {}
