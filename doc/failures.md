@@ -142,3 +142,14 @@ Fix: the release passes through two flops on the rising edge, whose output reset
 ## make bench in a fresh clone
 The bench target depended on the netlists alone, so in a fresh clone `make bench` built them and stopped at the missing build/layout/column.gds, which every bench of the macro simulates.
 Fix: the bench target depends on the layout too, and a test reads make's database for the target's prerequisites.
+
+## Output latch and AND spent more than the saving
+Not fixed in this circuit. The energy bench's block figures on the schematic (signoff sim energy --schematic on commit c5b5262) put 251 fJ of the self-shutting path's 503 fJ at tt in the output latch and 153 fJ in the AND, against 58 fJ in its read-line precharge; at ff the latch took 346 fJ of 749 and the saving was 14.3 % (12.5 % extracted). Each read switches the latch's 3 um detectors and their hvt headers, the detectors and the static NAND conduct while the low output rests between the rails, and the AND's 4 um lvt pull-ups make its YB node heavy. The redesign below was drawn and extracted, and lost its gain to its own wiring, so the column keeps its first AND and latch and the saving at ff and fs stands in the pending list.
+
+## A redesigned AND and output latch lost their saving to their own wiring
+The trial replaced the AND by a dynamic gate: one lvt PMOS (2.0/0.35 um) on each of DB and DB# charges a node X under an hvt header while SE is high, X is cleared while SE is low and holds once charged, so the tail cannot restart, and X and SE drive the tail through a NOR whose X-gated pull-up is minimum so that the tail rises gently. The output latch became a clocked comparator of 0.42 um devices with a NAND latch, enabled by two arms that TAIL and SE set and PCH_B clears, once the tail has fallen within SE or SE has fallen where the tail never rose. Three steps on the way failed in trial decks of the energy bench's sequence (the schematic leaves, the drawn column's wire loads as capacitors, a supply for each block; not committed):
+- SE delayed through an inverter chain inside the latch, as its enable, drew 140 to 170 fJ over the two reads at tt in the chain and its gate, as much as the old latch, since each slow edge drove a crowbar in the next gate.
+- A static pull-down on X (long weak NMOS) held X low until the low side was near 0.7 V at tt, since the lvt PMOS gives only 4 to 8 uA at 0.5 to 0.6 V of overdrive; the line ended at 0.32 V.
+- A 1 um X-gated pull-up raised the tail within about 50 ps, and the latch drained its low side past the threshold (0.65 V at tt, saving 21 to 24 %); at 0.42 um the trial decks gave 30 to 33 % at every corner.
+On the schematic leaves in the energy bench the redesign saved 27.3 % at tt, 26.9 % at ss, 22.7 % at ff, 26.2 % at sf and 25.5 % at fs. Drawn in Magic (DRC clean, LVS matched) and extracted, it saved 17.8 % at tt and 16.4 % at ff (energy bench on the extracted trial column). With the extracted capacitance of the AND's inner nets taken out of that netlist the saving at tt was 25.1 %, and with the output latch's taken out 19.9 %: the wiring of X, SEB, EN, SB and RB (1 to 4 fF each) had become the larger part of what both paths switch, and X's wire slowed the loop. The trial column is not part of this repository.
+Fix left: an AND drawn so that X's wire is short and its data-input pair sits under DB and DB#, a latch with fewer enable nodes, and the extraction's energy checked block by block before the schematic is taken as the guide.
