@@ -193,11 +193,120 @@ The first circuit meets every binding row that it measures, but it departs from 
 - The slice reads a 1 against at most one cell of the opposite value, because the middle rows hold 1 throughout the sequence.
 - The stretch standby current of 0.5 uA is missed at ff: 1.29 uA in the CI run. Operating-point runs of single blocks in their standby state at ff (not part of CI) put about 57 nA in each of the 16 and3 gates and 80 pA in each cell, so the gates that drive the amplifier tails carry most of it.
 
-Open points of this circuit
----------------------------
+Open points of the drawn column as it first landed
+---------------------------------------------------
 
 - sense_offset's sigma is 19.1 mV on the extracted column against 15 mV (CI run), carried by five of fifty samples near -40 mV. The fix left is to open the output latch only once the pair has regenerated, a new stage in the column and its layout.
 - The self-shutting path's low read line stops near the AND's threshold (0.71 V at tt), where the AND conducts while SE is high, so the saving is 22 % against the planned 35 %.
 - PCH_B runs the column's height, 16.9 fF a column, and its buffer had to grow fourfold.
 - The whole-macro run takes 37 minutes with KLU, and CI (43 minutes) does not meet its 30-minute aim.
 - The self-test's hold slack at the slow corner is +0.039 ns, on the asynchronous reset's removal check; a reset synchroniser would widen it.
+
+Review of the drawn column, the model and the self-test
+--------------------------------------------------------
+
+The drawn column, the model, the self-test and the datasheet were read as they landed, with the energy bench run at every corner and CI run on a clean clone; one reader then went through the revised plan (R30 to R33). Results below name their runs: "energy runs" are `signoff sim signoff/sram9t.toml energy` at each corner on commit 75d012e (extracted, the circuit of the CI run of commit e6042b9), "schematic energy runs" the same with --schematic at tt and ff on commit c5b5262, "offset runs" `signoff sim signoff/sram9t.toml offset` (50 samples at fs and at sf, and one run without mismatch at each corner) on commit c5b5262, and "slice runs" `signoff sim signoff/sram9t.toml slice --samples 0` at each corner on the code that added the loop measure, all extracted unless named. The circuit of the column is that of the CI run of commit e6042b9 throughout; the redesign of the AND and output latch that R23, R24 and R36 call for was drawn and extracted as a trial and did not land (see the failures note, and the open points below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 10 20 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result in this circuit
+   * - R23
+     - The self-shutting amplifier saves less than 20 % at ff and fs; both paths draw the same within 2 ns of CLK's rise, and the low line stops late.
+     - A binding row held at tt by 2.2 points
+     - Cut what both paths spend alike and stop the line higher; own rows for the other four corners and for 38 % at tt (stretch); the bench prints each path's energy by window, and by block on the schematic.
+     - read_energy, read_energy_corners, read_energy_stretch; low_rbl_v in the energy and slice benches; loop_ps in the slice.
+     - Not met. Energy runs: 22.24 % at tt, 25.94 ss, 12.45 ff, 23.49 sf, 18.78 fs; read_energy_corners missed at ff and fs and listed in signoff/pending. Schematic energy runs: the output latch and AND take 404 of the self-shutting path's 503 fJ at tt and 570 of 749 at ff. Lowest read line of the self-shutting path 0.706 V at tt (energy runs); in the slice runs 0.713 V tt, 0.551 ss, 0.879 ff, 0.409 sf, 0.758 fs, and the loop from the low output at 0.7 VDD to the tail below 0.3 V takes 229, 296, 198, 274 and 262 ps, against the 60 ps that the AND's budget allows. The trial redesign saved 27.3 % at tt on the schematic and 17.8 % extracted.
+   * - R24
+     - The drawn amplifier's offset is bimodal: the output latch, enabled on SE's rise, races the pair.
+     - An own row missed
+     - The output latch enabled by the tail's fall within SE, or by SE's fall.
+     - sense_offset and sense_offset_mean at fs and sf; the offset spread (make offset-spread) prints the largest distance of a sample from the mean in sigmas.
+     - Not met; not built in this circuit (the trial's comparator is described in the failures note). Offset runs: at sf 4 of 50 searches end with Q at 0.95 V, neither high nor low, so sense_offset and sense_offset_mean are not measured there; at fs the CI run's sigma of 19.1 mV stands.
+   * - R25
+     - A CI aim in minutes does not hold from one machine to the next.
+     - A pending row decided by the machine
+     - CI bounded at 60 minutes on 8 cores, no run over 45 minutes, at most 21 GB at once; each bench's cost measured again in the README.
+     - CI's wall time and the README's cost table.
+     - See the README's cost table and bench_cost in signoff/pending.
+   * - R26
+     - One layout file held six blocks.
+     - Style; risk to every later redraw
+     - One Magic script a block, a file of shared procedures, and column.tcl assembling column and column_ref.
+     - The column's DRC, LVS and function rows; the layout fault.
+     - Met. The split column's GDS is the former one's, its extraction identical (signoff run signoff/column.toml: SIGNOFF PASS, the RBL via fault caught by LVS); the trial redesign was drawn in the same scripts.
+   * - R27
+     - The energy bench's test inputs were edited once by hand, with no generator.
+     - A test whose input goes stale silently
+     - tests/cases/mkenergy.tcl types out every energy case from a short description with known charges per window; CI types them out again and fails on any difference or uncommitted file.
+     - make test and CI's generated-file check.
+     - Met. The generated cases match their generator; the energy tests pass.
+   * - R28
+     - The self-test's reset has no synchroniser, and its removal check is the worst hold path.
+     - Risk at integration
+     - Asynchronous assertion, release through two flops; RESET_N a false path in the flow; a bench case releases the reset 0.05 ns after a rising edge.
+     - bist_hold, bist_reset, bist_bench with the new case.
+     - Met. Self-test runs: bist_bench 0 of 10 cases, bist_reset 0; bist_hold +0.052 ns (fast), bist_setup +0.257 ns (slow). Icarus has no metastability, so the case shows only that the run starts cleanly whenever the release comes.
+   * - R29
+     - Leakage figures carry ngspice's gmin floor.
+     - A retention limit judged against a floor of several nA
+     - macro_corner sets gmin to 1e-15 and says why beside the option.
+     - standby (and retention_current once built).
+     - Met for standby: 0.053 uA at ff (0.060 with the default gmin) and 0.018 at ss, both runs converged with the options unchanged otherwise (gmin runs); the standby current was still settling in its 100 ns window at ss. Retention is not built yet.
+   * - R30
+     - An hvt header of minimum length cannot meet both its drop and its off current.
+     - Blocks retention_current or the header's drop
+     - A long-channel pfet_01v8 header, or the bitline precharge on VDD beside the switch.
+     - retention_current, vddp_drop_mv, and every row with the header in place.
+     - Not built yet: the retention mode comes next in the order of work.
+   * - R31
+     - The retention rows cannot see a wordline glitch at wake.
+     - Own rows pass with the fault CLAMP exists to prevent
+     - wl_disturb_mv on all sixteen RD and WR in a wake bench, wake_ns measured, a planted fault in the wake's ordering.
+     - wl_disturb_mv, wake_ns, retention_bits.
+     - Not built yet.
+   * - R32
+     - The route to 38 % counted a saving twice and assumed an AND threshold that a static gate cannot reach.
+     - A stretch row out of reach by the stated route
+     - The arithmetic corrected; 38 % a stretch row; the output latch's window stated at fs and sf.
+     - read_energy and its corner and stretch rows.
+     - The stretch row is printed and missed (22.24 % at tt, energy runs).
+   * - R33
+     - Retention adds to a CI budget that was already over.
+     - CI's bound
+     - The time step grows while RET is high; the 60-minute bound of R25.
+     - CI's wall time.
+     - Not built yet.
+   * - R34
+     - The README's first command failed on a fresh clone: the bench target built the netlists and not the layout.
+     - Set-up does not set up
+     - The bench target depends on the layout too; a test reads make's database for the target's prerequisites.
+     - tests/makefile.test; the README's commands in a fresh clone.
+     - Met. In a fresh clone with an empty HOME, `make bench BENCH=energy CORNER=tt` built the netlists and both GDS files and met read_energy, and `make test` passed; the 37-minute macro run was not tried that way.
+   * - R35
+     - The datasheet gave no pin capacitance, and CLK's is heavy.
+     - A hold the user cannot budget
+     - A pin-capacitance bench; the datasheet's pin table and the statement that setup and hold are referred to the pins.
+     - The pin-capacitance bench's figures, quoted with their run.
+     - Met. CLK 25.1 fF, each of A, D, RE and WE 1.54 fF at tt (largest edge, schematic blocks); RET's comes with retention.
+   * - R36
+     - Without mismatch the drawn amplifier turns over at -27 to -59 mV, which its mismatch mean hides.
+     - Half the read margin at fs
+     - DB and DB# loaded alike, the output latch enabled after regeneration, an own row for the offset without mismatch at every corner, and no search ending with Q undecided.
+     - sense_offset_nominal at five corners; sense_offset and sense_offset_mean at fs and sf.
+     - Not met. Offset runs: -27.4 mV at tt, -58.7 ss, -28.1 ff, -31.4 sf, -54.2 fs; listed in signoff/pending.
+
+Open points of this circuit
+---------------------------
+
+- The saving is below 20 % at ff and fs (12.45 and 18.78 %, energy runs), and 22.2 % at tt. The output latch and the AND are the larger part of what both paths spend; a redesign with a dynamic AND and a clocked comparator saved 27 % on the schematic but 17.8 % extracted, its gain lost to the wiring of its small inner nodes (failures note).
+- The output latch is still enabled on SE's rise, so the offset stays bimodal at fs (sigma 19.1 mV), 4 of 50 searches at sf leave Q undecided, and the offset without mismatch is -27 to -59 mV.
+- The tail loop takes 198 to 296 ps from the low output at 0.7 VDD to the tail below 0.3 V (slice runs), against 60 ps.
+- PCH_B runs the column's height, 16.9 fF a column, and its buffer had to grow fourfold.
+- Retention (R29 to R31, R33) is not built.

@@ -177,6 +177,32 @@ Read margin in sigmas at fs: the least split of the mismatch run (106.4 mV) is 5
 
 The array's standby current is slightly negative at every corner but ff: the write bitlines are held at VDD by the periphery's precharge, and the off access devices leak from them into each cell's high node, which returns the charge to VDDA. The periphery's figure carries that leakage, and the sum is the macro's standby.
 
+### Where the read energy goes
+
+The energy bench splits each path's energy over the two measured reads (a read of 1 and a read of 0, each with its precharge) into three windows: the read, from CLK's rise to 2 ns after it, the rest of the high phase, and the precharge, from CLK's fall to the next rise. Run on the schematic leaves (--schematic), it also sums what each block of the path draws from the path's supply, from the channel currents of the devices that connect to it. The windows come from the energy runs, `signoff sim signoff/sram9t.toml energy` at each corner on commit 75d012e (extracted, the circuit of the CI run), and the blocks from the schematic energy runs, the same command with --schematic at tt and ff on commit c5b5262. The circuit did not change after them: the redesign of the AND and output latch that these figures called for was drawn and extracted as a trial, saved less than the column it would have replaced, and did not land (failures note).
+
+| Corner | Path | Read (fJ) | Rest of high phase (fJ) | Precharge (fJ) | Total (fJ) | Saving | Lowest read line |
+|---|---|---|---|---|---|---|---|
+| tt | self-shutting | 445.2 | 99.2 | 221.9 | 766.3 | 22.2 % | 0.706 V |
+| tt | reference | 462.9 | 116.3 | 406.2 | 985.4 | | -0.179 V |
+| ss | self-shutting | 180.5 | 217.3 | 194.4 | 592.2 | 25.9 % | 0.533 V |
+| ss | reference | 143.2 | 306.3 | 350.0 | 799.6 | | |
+| ff | self-shutting | 769.2 | 30.1 | 256.6 | 1055.9 | 12.5 % | 0.854 V |
+| ff | reference | 743.1 | 14.0 | 449.0 | 1206.1 | | |
+| sf | self-shutting | 203.2 | 205.3 | 209.8 | 618.2 | 23.5 % | 0.368 V |
+| sf | reference | 192.6 | 259.4 | 356.0 | 808.0 | | |
+| fs | self-shutting | 314.4 | 168.3 | 163.3 | 646.0 | 18.8 % | 0.763 V |
+| fs | reference | 297.6 | 202.7 | 295.0 | 795.4 | | |
+
+| Corner | Path | Read-line precharge (fJ) | Amplifier (fJ) | AND (fJ) | Output latch (fJ) | Total (fJ) | Saving |
+|---|---|---|---|---|---|---|---|
+| tt | self-shutting | 58.4 | 35.6 | 152.8 | 251.1 | 502.7 | 28.6 % |
+| tt | reference | 189.8 | 121.5 | 110.6 | 276.1 | 703.6 | |
+| ff | self-shutting | 101.0 | 72.3 | 224.0 | 345.6 | 748.8 | 14.3 % |
+| ff | reference | 207.9 | 146.4 | 146.8 | 365.8 | 874.2 | |
+
+The blocks add up to each path's total within 1 % (the rest, 5 to 7 fJ, is what the supply gives that the devices' channel currents do not carry, such as the charge of the PMOS bodies' junctions). Both paths spend about the same in the read window; the saving is made in the precharge, where the self-shutting path restores a read line that stopped at 0.7 to 0.85 V. The output latch and the AND are the larger part of both paths' energy, and at ff, where the latch's 3 um detectors and the AND's static stack conduct while the low output rests between the rails, the AND of the self-shutting path costs 77 fJ more than the reference's. On the schematic, whose read lines carry only the estimated wire, the saving is 28.6 % at tt; with the extracted column's 21 fF read lines, 22.2 %.
+
 ## Areas and parasitics
 
 | Figure | Value | Budget |
