@@ -151,5 +151,5 @@ The trial replaced the AND by a dynamic gate: one lvt PMOS (2.0/0.35 um) on each
 - SE delayed through an inverter chain inside the latch, as its enable, drew 140 to 170 fJ over the two reads at tt in the chain and its gate, as much as the old latch, since each slow edge drove a crowbar in the next gate.
 - A static pull-down on X (long weak NMOS) held X low until the low side was near 0.7 V at tt, since the lvt PMOS gives only 4 to 8 uA at 0.5 to 0.6 V of overdrive; the line ended at 0.32 V.
 - A 1 um X-gated pull-up raised the tail within about 50 ps, and the latch drained its low side past the threshold (0.65 V at tt, saving 21 to 24 %); at 0.42 um the trial decks gave 30 to 33 % at every corner.
-On the schematic leaves in the energy bench the redesign saved 27.3 % at tt, 26.9 % at ss, 22.7 % at ff, 26.2 % at sf and 25.5 % at fs. Drawn in Magic (DRC clean, LVS matched) and extracted, it saved 17.8 % at tt and 16.4 % at ff (energy bench on the extracted trial column). With the extracted capacitance of the AND's inner nets taken out of that netlist the saving at tt was 25.1 %, and with the output latch's taken out 19.9 %: the wiring of X, SEB, EN, SB and RB (1 to 4 fF each) had become the larger part of what both paths switch, and X's wire slowed the loop. The trial column is not part of this repository.
+On the schematic leaves in the energy bench the redesign saved 27.3 % at tt, 26.9 % at ss, 22.7 % at ff, 26.2 % at sf and 25.5 % at fs. Drawn in Magic (DRC clean, LVS matched) and extracted, it saved 17.8 % at tt and 16.4 % at ff (energy bench on the extracted trial column). With the extracted capacitance of the AND's inner nets taken out of that netlist the saving at tt was 25.1 %, and with the output latch's taken out 19.9 %: the wiring of X, SEB, EN, SB and RB (1 to 4 fF each) had become the larger part of what both paths switch, and X's wire slowed the loop. The offset bench found a worse fault in the same trial column: 81 of the 90 searches that finished (50 samples at fs, 50 at sf and one without mismatch at each corner, stopped part way) ended with Q between the rails, since near balance both outputs dip together as the tail turns on, the lower one charges X before the pair has split, and the tail shuts with DB and DB# still together, leaving the comparator a split of a few millivolts. The trial column is not part of this repository.
 Fix left: an AND drawn so that X's wire is short and its data-input pair sits under DB and DB#, a latch with fewer enable nodes, and the extraction's energy checked block by block before the schematic is taken as the guide.
