@@ -60,6 +60,8 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 
 "gmin runs" are `signoff sim signoff/sram9t.toml macro_corner --corner ff` and `--corner ss`, outside CI, 2026-12-25, once macro_corner set gmin to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction, a floor under a leakage figure). Both ran to the end with 0 bits wrong, in 5.4 and 6.0 minutes of wall time against 5.5 and 6.1 for the same commands with the default gmin (commit 67f4745, which gave the CI run's standby figures again); tt, sf and fs were not run with the smaller gmin.
 
+"Energy runs" are `signoff sim signoff/sram9t.toml energy` at each corner on commit 75d012e, "offset runs" `signoff sim signoff/sram9t.toml offset` (50 samples at fs and at sf, and one run without mismatch at each corner) on commit c5b5262, and "slice runs" `signoff sim signoff/sram9t.toml slice` at each corner without mismatch, and with 20 samples at sf, on the code that added the loop measure; all outside CI, 2026-12-25, on the circuit of the CI run.
+
 "Extracted" means the drawn column's extraction with the other blocks as schematic (signoff's table says "on the schematic" for these rows, since the other blocks are schematic); "schematic" means no block drawn; "model" means the real-number model.
 
 | Row | Limit | Result | Netlist | Run |
@@ -73,10 +75,13 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 | read_access: clock to valid Q | at most 6 ns | 2.69 ns at ss (tt 1.74, ff 1.39, sf 2.44, fs 2.17) | extracted | CI run, bench slice |
 | read_access_stretch (stretch) | at most 4 ns | 2.69 ns at ss, met | extracted | CI run, bench slice |
 | read_bits: bits read wrong over mismatch | 0 | 0 in each of 60 samples (20 each at tt, ss, fs) | extracted | CI run, bench slice |
+| read_bits_sf (own row): bits read wrong over 20 samples at sf | 0 | 0 in each of 20 samples | extracted | slice runs |
 | sense_stability: tail restarts in a read, clock held high | 0 | 0 at every corner | extracted | CI run, bench slice |
 | write_time: clock to cell settled | at most 2.5 ns | 1.31 ns at ss (tt 0.83, ff 0.67, sf 1.13, fs 1.03) | extracted | CI run, bench slice |
 | hold_snm: hold noise margin, least over mismatch | at least 200 mV | 578 mV (least of 100 samples, at -20 C) | schematic (the cell alone) | CI run, bench snm |
 | read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 22.2 % (766 fJ against 985 fJ over a read of each value and its precharge) | extracted, both paths | CI run, bench energy |
+| read_energy_corners (own row): the saving at ss, ff, sf and fs | at least 20 % | 12.45 % at ff and 18.78 % at fs, missed, listed in signoff/pending with three attempts; ss 25.94, sf 23.49 | extracted, both paths | energy runs |
+| read_energy_stretch (stretch) | at least 38 % at tt | 22.24 %, missed | extracted, both paths | energy runs |
 | model_access: model against transistors, nominal read | at most 15 % | 0.77 % at ss (model 2.705 ns, transistors 2.685 ns); tt 0.11, ff 0.33, sf 0.13, fs 0.05 % | model against extracted | CI run, bench model |
 | bist_bench: failures of the self-test's bench | 0 | 0 of 10 cases | model and RTL in Icarus | self-test runs, bench bist |
 | bist_reset: unknown outputs from reset through a run | 0 | 0 | model and RTL in Icarus | self-test runs, bench bist |
@@ -85,11 +90,21 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 | bist_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | +0.052 ns (fast, the synchronised reset's removal check; +0.039 at slow before the synchroniser, on RESET_N's own) | stock flow, sky130hd | self-test runs, bench bist_flow |
 | input_setup (own row) | at most 0.5 ns | 0.191 ns at sf (tt 0.101, ss 0.178, ff 0.073, fs 0.079) | extracted | CI run, bench input_timing |
 | input_hold (own row) | at most 0.1 ns | 0.084 ns at sf (tt 0.031, ss 0.071, ff 0.016, fs 0.005) | extracted | CI run, bench input_timing |
-| sense_offset (own row): offset sigma, 50 samples at fs | at most 15 mV | 19.1 mV, missed, listed in signoff/pending with three attempts; 10.9 mV on the schematic | extracted | CI run, bench offset |
-| sense_offset_mean (own row) | within 5 mV of zero | +4.5 mV | extracted | CI run, bench offset |
+| sense_offset (own row): offset sigma, 50 samples at fs and at sf | at most 15 mV | 19.1 mV at fs (CI run); at sf 4 of 50 searches end with Q at 0.95 V, so the row is not measured there (offset runs); missed, listed in signoff/pending; 10.9 mV at fs on the schematic | extracted | CI run and offset runs, bench offset |
+| sense_offset_mean (own row), fs and sf | within 5 mV of zero | +4.5 mV at fs (CI run); not measured at sf, as above; listed | extracted | CI run and offset runs, bench offset |
+| sense_offset_nominal (own row): offset without mismatch at every corner | within 5 mV of zero | -27.4 mV at tt, -58.7 ss, -28.1 ff, -31.4 sf, -54.2 fs, missed, listed | extracted | offset runs, bench offset |
 | read_split (own row): split at SE, mean less three sigma, 20 samples at fs | at least 75 mV | 98.0 mV (mean 114.6, sigma 5.5) | extracted | CI run, bench slice |
 
-The read margin in sigmas at fs: the least split over the samples (106 mV) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0. Without the five outlying offset samples (see signoff/pending), the offset sigma is 11.8 mV and the least split 9.0 sigmas.
+The read margin at fs: the least split over the samples (106 mV, CI run) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0. Against the offset without mismatch at fs (-54.2 mV, offset runs) the least split leaves 52 mV, 2.7 sigmas, so half of the split that the sigma figures count is taken by the built-in offset. Without the five outlying offset samples (see signoff/pending), the offset sigma is 11.8 mV and the least split 9.0 sigmas.
+
+The slice prints where the self-shutting path's low read line stops and how long its tail loop takes, from the lower of DB and DB# falling through 0.7 VDD (which stands in for the AND's threshold) to the tail below 0.3 V (slice runs, without mismatch):
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Lowest read line (V) | 0.713 | 0.551 | 0.879 | 0.409 | 0.758 |
+| Tail loop (ps) | 229 | 296 | 198 | 274 | 262 |
+
+The architecture gives the AND 60 ps for that loop; the loop here is three to five times longer, and the line falls on past the threshold for as long as the loop takes (at tt it stops 0.55 V below 0.7 VDD).
 
 The read_energy figure of the CI run before (commit cafb4a8, 15.7 %) came from a start state that the operating point set: the energy bench wrote only the two rows it reads and left the other cells and both output latches where ngspice's operating point put them, and Sparse 1.3 and KLU put them differently (15.7 and 22.9 %). The bench now writes every row and reads once before the measured reads, and the two solvers agree within 0.2 % (see the failures note in the doc folder).
 
