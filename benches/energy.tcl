@@ -16,18 +16,6 @@ namespace eval energy {
     variable block_tolerance 0.02
 }
 
-# Every vector that the measurement reads must hold finite numbers, since
-# waves::read lets nan and inf through.
-proc energy::vector {table name} {
-    set values [waves::column $table $name]
-    foreach value $values {
-        if {!($value > -1e30 && $value < 1e30)} {
-            error "$name holds $value"
-        }
-    }
-    return $values
-}
-
 # READ WINDOWS
 # Each read runs from its CLK rise to the next, so n reads need n + 1 rises.
 # Windows of the reads, from each read's rise to the next rise; the write
@@ -87,8 +75,8 @@ proc energy::measure {table vdd {writes 0}} {
     if {![string is double -strict $vdd] || !($vdd > 0 && $vdd < 10)} {
         error "supply '$vdd' is no voltage"
     }
-    set time [energy::vector $table time]
-    set windows [energy::windows $time [energy::vector $table v(clk)] $vdd $writes]
+    set time [waves::finite $table time]
+    set windows [energy::windows $time [waves::finite $table v(clk)] $vdd $writes]
     set from [lindex $windows 0 0]
     set to [lindex $windows end 1]
 
@@ -97,7 +85,7 @@ proc energy::measure {table vdd {writes 0}} {
     # negative while the source delivers.
     set figures [dict create]
     foreach path $paths {
-        set current [energy::vector $table i(v$path)]
+        set current [waves::finite $table i(v$path)]
         dict set figures energy_${path}_fj [expr {$vdd * [energy::charge $time $current $from $to] * 1e15}]
     }
     if {!([dict get $figures energy_ref_fj] > 0)} {
@@ -108,9 +96,9 @@ proc energy::measure {table vdd {writes 0}} {
     # ENERGY BY WINDOW
     # The read, the rest of the high phase and the precharge, each summed
     # over the reads; together they make the total.
-    set phases [energy::phases $time [energy::vector $table v(clk)] $vdd $windows]
+    set phases [energy::phases $time [waves::finite $table v(clk)] $vdd $windows]
     foreach path $paths {
-        set current [energy::vector $table i(v$path)]
+        set current [waves::finite $table i(v$path)]
         foreach window {read high precharge} {
             set charge 0.0
             foreach phase $phases {
@@ -125,7 +113,7 @@ proc energy::measure {table vdd {writes 0}} {
     foreach path $paths {
         set low 1e99
         foreach line {rbl rblb} {
-            set values [energy::vector $table v(${line}_$path)]
+            set values [waves::finite $table v(${line}_$path)]
             set low [expr {min($low, [lindex [waves::extremes $time $values $from $to] 0])}]
         }
         dict set figures low_rbl_${path}_v $low
@@ -136,7 +124,7 @@ proc energy::measure {table vdd {writes 0}} {
     # Q is judged where the next cycle starts, within 10% of its rail.
     set errors 0
     foreach path $paths {
-        set q [energy::vector $table v(q_$path)]
+        set q [waves::finite $table v(q_$path)]
         foreach window $windows bit $expected {
             set value [waves::value_at $time $q [lindex $window 1]]
             if {$bit ? $value < 0.9 * $vdd : $value > 0.1 * $vdd} {
@@ -227,8 +215,8 @@ proc energy::supplied_devices {text} {
 # conducts the other way, so the direction comes from the sign of [vds],
 # which is in the NMOS sense for both types.
 proc energy::drawn {table vector type terminal} {
-    set current [energy::vector $table $vector\[id\]]
-    set vds [energy::vector $table $vector\[vds\]]
+    set current [waves::finite $table $vector\[id\]]
+    set vds [waves::finite $table $vector\[vds\]]
     # Forward, the current enters an NMOS at its drain and a PMOS at its source.
     set sign [expr {($type eq "n") == ($terminal eq "d") ? 1 : -1}]
     lmap value $current voltage $vds {expr {$voltage < 0 ? -$sign * $value : $sign * $value}}
@@ -239,7 +227,7 @@ proc energy::drawn {table vector type terminal} {
 proc energy::block_figures {table devices vdd from to totals} {
     variable blocks
     variable block_tolerance
-    set time [energy::vector $table time]
+    set time [waves::finite $table time]
     set figures [dict create]
     set failures {}
     dict for {path list} $devices {
@@ -286,10 +274,10 @@ proc energy::main {} {
     # The blocks need the schematic's device names.
     set form [nets::deck_form [file join $folder cells.spice]]
     if {$form eq "schematic"} {
-        set devices [energy::supplied_devices [energy::text [file join $folder cells.spice]]]
+        set devices [energy::supplied_devices [waves::text [file join $folder cells.spice]]]
         set currents [waves::read [file join $folder blocks.dat] @m.*]
-        set time [energy::vector $table time]
-        set windows [energy::windows $time [energy::vector $table v(clk)] $vdd $writes]
+        set time [waves::finite $table time]
+        set windows [energy::windows $time [waves::finite $table v(clk)] $vdd $writes]
         set blocks [energy::block_figures $currents $devices $vdd [lindex $windows 0 0] [lindex $windows end 1] $figures]
     }
 
@@ -326,16 +314,6 @@ proc energy::main {} {
     if {[llength $failures] > 0} {
         error [join $failures "; "]
     }
-}
-
-proc energy::text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

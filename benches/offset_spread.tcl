@@ -11,18 +11,10 @@
 # and sigma must agree with the sigma rows that signoff wrote in
 # RUN/spec/values.csv.
 
+source [file join [file dirname [file normalize [info script]]] waves.tcl]
+
 namespace eval spread {
     variable least 3   ;# samples a sigma needs to mean anything
-}
-
-proc spread::text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
 }
 
 # A dict of corner to a dict of sample number to offset in mV.
@@ -37,7 +29,7 @@ proc spread::samples {run} {
             error "cannot read the sample folder [file tail $sample]"
         }
         set log [file join $sample command.log]
-        set lines [regexp -all -inline -line {^offset_mv\s*=.*$} [spread::text $log]]
+        set lines [regexp -all -inline -line {^offset_mv\s*=.*$} [waves::text $log]]
         if {[llength $lines] != 1} {
             error "$log holds [llength $lines] lines of offset_mv"
         }
@@ -56,7 +48,7 @@ proc spread::samples {run} {
 # The sigma rows of values.csv: a dict of corner to {count sigma}.
 proc spread::rows {run} {
     set path [file join $run spec values.csv]
-    set lines [split [string trim [spread::text $path]] \n]
+    set lines [split [string trim [waves::text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: no header row,where,value,unit,netlist"
     }

@@ -20,18 +20,6 @@ namespace eval pin_cap {
     variable settled 0.02
 }
 
-# Every vector that the measurement reads must hold finite numbers, since
-# waves::read lets nan and inf through.
-proc pin_cap::vector {table name} {
-    set values [waves::column $table $name]
-    foreach value $values {
-        if {!($value > -1e30 && $value < 1e30)} {
-            error "$name holds $value"
-        }
-    }
-    return $values
-}
-
 # Capacitance in fF of each measured edge, as a dict pin to a list of
 # {state direction capacitance}.
 proc pin_cap::edges {table vdd} {
@@ -42,12 +30,12 @@ proc pin_cap::edges {table vdd} {
     if {![string is double -strict $vdd] || !($vdd > 0 && $vdd < 10)} {
         error "supply '$vdd' is no voltage"
     }
-    set time [pin_cap::vector $table time]
+    set time [waves::finite $table time]
     set result [dict create]
     dict for {pin list} $edges {
-        set voltage [pin_cap::vector $table v($pin)]
+        set voltage [waves::finite $table v($pin)]
         # the sense source's current, positive into the pin
-        set current [pin_cap::vector $table i(vs$pin)]
+        set current [waves::finite $table i(vs$pin)]
         foreach {start direction state} $list {
             set from [expr {($start - $before) * 1e-9}]
             set to [expr {($start + $after) * 1e-9}]
@@ -76,10 +64,10 @@ proc pin_cap::edges {table vdd} {
 proc pin_cap::delays {table vdd} {
     variable edges
     variable after
-    set time [pin_cap::vector $table time]
+    set time [waves::finite $table time]
     set result [dict create]
     dict for {pin list} $edges {
-        set voltage [pin_cap::vector $table v($pin)]
+        set voltage [waves::finite $table v($pin)]
         foreach {start direction state} $list {
             set source [expr {($start + 0.05) * 1e-9}]
             set found [waves::crossings $time $voltage [expr {$vdd / 2.0}] $direction $source \

@@ -73,6 +73,29 @@ proc waves::column {table name} {
 
 # Times at which the signal crosses level in the given direction (rise, fall
 # or either), within [from, to], by linear interpolation.
+# A column whose every value is a finite number, since waves::read lets nan
+# and inf through.
+proc waves::finite {table name} {
+    set values [waves::column $table $name]
+    foreach value $values {
+        if {!($value > -1e30 && $value < 1e30)} {
+            error "$name holds $value"
+        }
+    }
+    return $values
+}
+
+# The whole text of a file, failing plainly where there is none.
+proc waves::text {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set fh [open $path]
+    set text [::read $fh]
+    close $fh
+    return $text
+}
+
 proc waves::crossings {times values level direction {from -1e99} {to 1e99}} {
     set found {}
     set previous_time [lindex $times 0]
