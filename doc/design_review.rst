@@ -205,7 +205,7 @@ Open points of the drawn column as it first landed
 Review of the drawn column, the model and the self-test
 --------------------------------------------------------
 
-The drawn column, the model, the self-test and the datasheet were read as they landed, with the energy bench run at every corner and CI run on a clean clone; one reader then went through the revised plan (R30 to R33). Results below name their runs: "energy runs" are `signoff sim signoff/sram9t.toml energy` at each corner on commit 75d012e (extracted, the circuit of the CI run of commit e6042b9), "schematic energy runs" the same with --schematic at tt and ff on commit c5b5262, "offset runs" `signoff sim signoff/sram9t.toml offset` (50 samples at fs and at sf, and one run without mismatch at each corner) on commit c5b5262, and "slice runs" `signoff sim signoff/sram9t.toml slice --samples 0` at each corner on the code that added the loop measure, all extracted unless named. The circuit of the column is that of the CI run of commit e6042b9 throughout; the redesign of the AND and output latch that R23, R24 and R36 call for was drawn and extracted as a trial and did not land (see the failures note, and the open points below).
+The drawn column, the model, the self-test and the datasheet were read as they landed, with the energy bench run at every corner and CI run on a clean clone; one reader then went through the revised plan (R30 to R33). Results below name their runs: "CI run" is the clean-clone run of commit b496cfb (2026-12-25, 23.7 minutes, column SIGNOFF PASS, macro SIGNOFF OPEN with the four own rows named below listed), "schematic energy runs" are `signoff sim signoff/sram9t.toml energy --schematic` at tt and ff on commit c5b5262, and "slice runs" `signoff sim signoff/sram9t.toml slice --samples 0` at each corner on the code that added the loop measure, all extracted unless named. The circuit of the column is that of the CI run of commit e6042b9 throughout; the redesign of the AND and output latch that R23, R24 and R36 call for was drawn and extracted as a trial and did not land (see the failures note, and the open points below).
 
 .. list-table::
    :header-rows: 1
@@ -222,19 +222,19 @@ The drawn column, the model, the self-test and the datasheet were read as they l
      - A binding row held at tt by 2.2 points
      - Cut what both paths spend alike and stop the line higher; own rows for the other four corners and for 38 % at tt (stretch); the bench prints each path's energy by window, and by block on the schematic.
      - read_energy, read_energy_corners, read_energy_stretch; low_rbl_v in the energy and slice benches; loop_ps in the slice.
-     - Not met. Energy runs: 22.24 % at tt, 25.94 ss, 12.45 ff, 23.49 sf, 18.78 fs; read_energy_corners missed at ff and fs and listed in signoff/pending. Schematic energy runs: the output latch and AND take 404 of the self-shutting path's 503 fJ at tt and 570 of 749 at ff. Lowest read line of the self-shutting path 0.706 V at tt (energy runs); in the slice runs 0.713 V tt, 0.551 ss, 0.879 ff, 0.409 sf, 0.758 fs, and the loop from the low output at 0.7 VDD to the tail below 0.3 V takes 229, 296, 198, 274 and 262 ps, against the 60 ps that the AND's budget allows. The trial redesign saved 27.3 % at tt on the schematic and 17.8 % extracted.
+     - Not met. CI run: 22.24 % at tt, 25.94 ss, 12.45 ff, 23.49 sf, 18.78 fs; read_energy_corners missed at ff and fs and listed in signoff/pending. Schematic energy runs: the output latch and AND take 404 of the self-shutting path's 503 fJ at tt and 570 of 749 at ff. Lowest read line of the self-shutting path 0.706 V at tt (CI run, energy); in the slice runs 0.713 V tt, 0.551 ss, 0.879 ff, 0.409 sf, 0.758 fs, and the loop from the low output at 0.7 VDD to the tail below 0.3 V takes 229, 296, 198, 274 and 262 ps, against the 60 ps that the AND's budget allows. The trial redesign saved 27.3 % at tt on the schematic and 17.8 % extracted.
    * - R24
      - The drawn amplifier's offset is bimodal: the output latch, enabled on SE's rise, races the pair.
      - An own row missed
      - The output latch enabled by the tail's fall within SE, or by SE's fall.
      - sense_offset and sense_offset_mean at fs and sf; the offset spread (make offset-spread) prints the largest distance of a sample from the mean in sigmas.
-     - Not met; not built in this circuit (the trial's comparator is described in the failures note). Offset runs: at sf 4 of 50 searches end with Q at 0.95 V, neither high nor low, so sense_offset and sense_offset_mean are not measured there; at fs the CI run's sigma of 19.1 mV stands.
+     - Not met; not built in this circuit (the trial's comparator, whose searches mostly left Q undecided, is described in the failures note). CI run: at fs sigma 19.06 mV and mean +4.52 mV, largest distance from the mean 2.67 sigmas; at sf 4 of 50 searches end with Q at 0.95 V, neither high nor low, so sense_offset and sense_offset_mean are not measured there, and the other 46 have a mean of -36.6 mV and reach 3.19 sigmas.
    * - R25
      - A CI aim in minutes does not hold from one machine to the next.
      - A pending row decided by the machine
      - CI bounded at 60 minutes on 8 cores, no run over 45 minutes, at most 21 GB at once; each bench's cost measured again in the README.
      - CI's wall time and the README's cost table.
-     - See the README's cost table and bench_cost in signoff/pending.
+     - Met. CI run: 23.7 minutes on 8 cores (the whole-macro run 21.7 minutes, every other run done within 20), at most 3.3 GB a process with seven runs at once; the same code took 36.5 to 43 minutes on another machine of the kind. bench_cost left the pending list.
    * - R26
      - One layout file held six blocks.
      - Style; risk to every later redraw
@@ -252,13 +252,13 @@ The drawn column, the model, the self-test and the datasheet were read as they l
      - Risk at integration
      - Asynchronous assertion, release through two flops; RESET_N a false path in the flow; a bench case releases the reset 0.05 ns after a rising edge.
      - bist_hold, bist_reset, bist_bench with the new case.
-     - Met. Self-test runs: bist_bench 0 of 10 cases, bist_reset 0; bist_hold +0.052 ns (fast), bist_setup +0.257 ns (slow). Icarus has no metastability, so the case shows only that the run starts cleanly whenever the release comes.
+     - Met. CI run: bist_bench 0 of 10 cases, bist_reset 0; bist_hold +0.052 ns (fast), bist_setup +0.257 ns (slow). Icarus has no metastability, so the case shows only that the run starts cleanly whenever the release comes.
    * - R29
      - Leakage figures carry ngspice's gmin floor.
      - A retention limit judged against a floor of several nA
      - macro_corner sets gmin to 1e-15 and says why beside the option.
      - standby (and retention_current once built).
-     - Met for standby: 0.053 uA at ff (0.060 with the default gmin) and 0.018 at ss, both runs converged with the options unchanged otherwise (gmin runs); the standby current was still settling in its 100 ns window at ss. Retention is not built yet.
+     - Met for standby. CI run: 0.053 uA at ff (0.060 with the default gmin in the CI run of commit e6042b9), 0.020 at tt, 0.018 at ss, 0.015 at sf and 0.035 at fs, every run converged with its other options unchanged; the standby current was still settling in its 100 ns window at ss (a run outside CI). Retention is not built yet.
    * - R30
      - An hvt header of minimum length cannot meet both its drop and its off current.
      - Blocks retention_current or the header's drop
@@ -276,7 +276,7 @@ The drawn column, the model, the self-test and the datasheet were read as they l
      - A stretch row out of reach by the stated route
      - The arithmetic corrected; 38 % a stretch row; the output latch's window stated at fs and sf.
      - read_energy and its corner and stretch rows.
-     - The stretch row is printed and missed (22.24 % at tt, energy runs).
+     - The stretch row is printed and missed (22.24 % at tt, CI run).
    * - R33
      - Retention adds to a CI budget that was already over.
      - CI's bound
@@ -300,12 +300,12 @@ The drawn column, the model, the self-test and the datasheet were read as they l
      - Half the read margin at fs
      - DB and DB# loaded alike, the output latch enabled after regeneration, an own row for the offset without mismatch at every corner, and no search ending with Q undecided.
      - sense_offset_nominal at five corners; sense_offset and sense_offset_mean at fs and sf.
-     - Not met. Offset runs: -27.4 mV at tt, -58.7 ss, -28.1 ff, -31.4 sf, -54.2 fs; listed in signoff/pending.
+     - Not met. CI run: -27.4 mV at tt, -58.7 ss, -28.1 ff, -31.4 sf, -54.2 fs; listed in signoff/pending.
 
 Open points of this circuit
 ---------------------------
 
-- The saving is below 20 % at ff and fs (12.45 and 18.78 %, energy runs), and 22.2 % at tt. The output latch and the AND are the larger part of what both paths spend; a redesign with a dynamic AND and a clocked comparator saved 27 % on the schematic but 17.8 % extracted, its gain lost to the wiring of its small inner nodes (failures note).
+- The saving is below 20 % at ff and fs (12.45 and 18.78 %, CI run), and 22.2 % at tt. The output latch and the AND are the larger part of what both paths spend; a redesign with a dynamic AND and a clocked comparator saved 27 % on the schematic but 17.8 % extracted, its gain lost to the wiring of its small inner nodes (failures note).
 - The output latch is still enabled on SE's rise, so the offset stays bimodal at fs (sigma 19.1 mV), 4 of 50 searches at sf leave Q undecided, and the offset without mismatch is -27 to -59 mV.
 - The tail loop takes 198 to 296 ps from the low output at 0.7 VDD to the tail below 0.3 V (slice runs), against 60 ps.
 - PCH_B runs the column's height, 16.9 fF a column, and its buffer had to grow fourfold.

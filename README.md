@@ -54,13 +54,9 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 
 ## Results
 
-"CI run" is `bash .ci/run` on a clean clone of commit e6042b9 with an empty HOME, made on 2026-12-24: `signoff run -j 6 signoff/column.toml`, then `signoff run -j 6 signoff/sram9t.toml`. The column's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN: every item passed but sense_offset, which stands in signoff/pending with its three recorded attempts. The run exited 0.
+"CI run" is `bash .ci/run` on a clean clone of commit b496cfb with an empty HOME, made on 2026-12-25: `signoff run -j 7 signoff/column.toml`, then `signoff run -j 7 signoff/sram9t.toml`. The column's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN: 20 of its 24 rows passed, and read_energy_corners, sense_offset, sense_offset_mean and sense_offset_nominal, all own rows, stand in signoff/pending with their attempts. The run exited 0. Its circuit is that of the CI run of commit e6042b9 (2026-12-24), whose figures it repeats wherever both measured; macro_corner now sets gmin to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction, a floor under a leakage figure), which lowered the standby figures.
 
-"Self-test runs" are `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, made on 2026-12-25; the figures before it are the same commands on commit 67f4745 (the same as the CI run's).
-
-"gmin runs" are `signoff sim signoff/sram9t.toml macro_corner --corner ff` and `--corner ss`, outside CI, 2026-12-25, once macro_corner set gmin to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction, a floor under a leakage figure). Both ran to the end with 0 bits wrong, in 5.4 and 6.0 minutes of wall time against 5.5 and 6.1 for the same commands with the default gmin (commit 67f4745, which gave the CI run's standby figures again); tt, sf and fs were not run with the smaller gmin.
-
-"Energy runs" are `signoff sim signoff/sram9t.toml energy` at each corner on commit 75d012e, "offset runs" `signoff sim signoff/sram9t.toml offset` (50 samples at fs and at sf, and one run without mismatch at each corner) on commit c5b5262, and "slice runs" `signoff sim signoff/sram9t.toml slice` at each corner without mismatch, and with 20 samples at sf, on the code that added the loop measure; all outside CI, 2026-12-25, on the circuit of the CI run.
+"Slice runs" are `signoff sim signoff/sram9t.toml slice --samples 0` at each corner, outside CI, on the code that added the loop measure, 2026-12-25 (the CI run does not print that figure's table). "Trial" figures come from a redesign of the AND and output latch that was drawn and extracted outside this repository and did not land (failures note).
 
 "Extracted" means the drawn column's extraction with the other blocks as schematic (signoff's table says "on the schematic" for these rows, since the other blocks are schematic); "schematic" means no block drawn; "model" means the real-number model.
 
@@ -70,32 +66,32 @@ The cells' n-wells, one to each mirrored pair of cells, join VDDA; the precharge
 | function_tt: bits wrong, whole macro, checkerboard and its inverse | 0 | 0 | extracted | CI run, bench macro |
 | function: bits wrong, whole macro, words 0, 5, 10 and 15 | 0 | 0 at tt, ss, ff, sf and fs | extracted | CI run, bench macro_corner |
 | active_current: average supply current at 10 MHz | at most 60 uA | 46.5 uA | extracted | CI run, bench macro |
-| standby: supply current, clock stopped | at most 3 uA | 0.053 uA at ff (array -0.0004, periphery 0.054) and 0.018 at ss with gmin 1e-15 (gmin runs); with the default gmin ff 0.060 (array 0.001, periphery 0.059), tt 0.026, ss 0.023, sf 0.020, fs 0.041 | extracted | gmin runs and CI run, bench macro_corner |
-| standby_stretch (stretch) | at most 0.5 uA | 0.053 uA at ff, met (0.060 in the CI run) | extracted | gmin runs and CI run, bench macro_corner |
+| standby: supply current, clock stopped | at most 3 uA | 0.053 uA at ff (array -0.0004, periphery 0.054); tt 0.020, ss 0.018, sf 0.015, fs 0.035 (gmin 1e-15; 0.060 at ff with the default gmin, CI run of commit e6042b9) | extracted | CI run, bench macro_corner |
+| standby_stretch (stretch) | at most 0.5 uA | 0.053 uA at ff, met | extracted | CI run, bench macro_corner |
 | read_access: clock to valid Q | at most 6 ns | 2.69 ns at ss (tt 1.74, ff 1.39, sf 2.44, fs 2.17) | extracted | CI run, bench slice |
 | read_access_stretch (stretch) | at most 4 ns | 2.69 ns at ss, met | extracted | CI run, bench slice |
 | read_bits: bits read wrong over mismatch | 0 | 0 in each of 60 samples (20 each at tt, ss, fs) | extracted | CI run, bench slice |
-| read_bits_sf (own row): bits read wrong over 20 samples at sf | 0 | 0 in each of 20 samples | extracted | slice runs |
+| read_bits_sf (own row): bits read wrong over 20 samples at sf | 0 | 0 in each of 20 samples | extracted | CI run, bench slice |
 | sense_stability: tail restarts in a read, clock held high | 0 | 0 at every corner | extracted | CI run, bench slice |
 | write_time: clock to cell settled | at most 2.5 ns | 1.31 ns at ss (tt 0.83, ff 0.67, sf 1.13, fs 1.03) | extracted | CI run, bench slice |
 | hold_snm: hold noise margin, least over mismatch | at least 200 mV | 578 mV (least of 100 samples, at -20 C) | schematic (the cell alone) | CI run, bench snm |
 | read_energy: saving of the self-shutting amplifier against the reference | at least 20 % | 22.2 % (766 fJ against 985 fJ over a read of each value and its precharge) | extracted, both paths | CI run, bench energy |
-| read_energy_corners (own row): the saving at ss, ff, sf and fs | at least 20 % | 12.45 % at ff and 18.78 % at fs, missed, listed in signoff/pending with three attempts; ss 25.94, sf 23.49 | extracted, both paths | energy runs |
-| read_energy_stretch (stretch) | at least 38 % at tt | 22.24 %, missed | extracted, both paths | energy runs |
+| read_energy_corners (own row): the saving at ss, ff, sf and fs | at least 20 % | 12.45 % at ff and 18.78 % at fs, missed, listed in signoff/pending with three attempts; ss 25.94, sf 23.49 | extracted, both paths | CI run, bench energy |
+| read_energy_stretch (stretch) | at least 38 % at tt | 22.24 %, missed | extracted, both paths | CI run, bench energy |
 | model_access: model against transistors, nominal read | at most 15 % | 0.77 % at ss (model 2.705 ns, transistors 2.685 ns); tt 0.11, ff 0.33, sf 0.13, fs 0.05 % | model against extracted | CI run, bench model |
-| bist_bench: failures of the self-test's bench | 0 | 0 of 10 cases | model and RTL in Icarus | self-test runs, bench bist |
-| bist_reset: unknown outputs from reset through a run | 0 | 0 | model and RTL in Icarus | self-test runs, bench bist |
-| bist_routing: routing violations | 0 | 0 | stock flow, sky130hd | self-test runs, bench bist_flow |
-| bist_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | +0.257 ns (slow; +0.091 before the reset synchroniser) | stock flow, sky130hd | self-test runs, bench bist_flow |
-| bist_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | +0.052 ns (fast, the synchronised reset's removal check; +0.039 at slow before the synchroniser, on RESET_N's own) | stock flow, sky130hd | self-test runs, bench bist_flow |
+| bist_bench: failures of the self-test's bench | 0 | 0 of 10 cases | model and RTL in Icarus | CI run, bench bist |
+| bist_reset: unknown outputs from reset through a run | 0 | 0 | model and RTL in Icarus | CI run, bench bist |
+| bist_routing: routing violations | 0 | 0 | stock flow, sky130hd | CI run, bench bist_flow |
+| bist_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | +0.257 ns (slow; +0.091 before the reset synchroniser, CI run of commit e6042b9) | stock flow, sky130hd | CI run, bench bist_flow |
+| bist_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | +0.052 ns (fast, the synchronised reset's removal check; +0.039 at slow before the synchroniser, on RESET_N's own) | stock flow, sky130hd | CI run, bench bist_flow |
 | input_setup (own row) | at most 0.5 ns | 0.191 ns at sf (tt 0.101, ss 0.178, ff 0.073, fs 0.079) | extracted | CI run, bench input_timing |
 | input_hold (own row) | at most 0.1 ns | 0.084 ns at sf (tt 0.031, ss 0.071, ff 0.016, fs 0.005) | extracted | CI run, bench input_timing |
-| sense_offset (own row): offset sigma, 50 samples at fs and at sf | at most 15 mV | 19.1 mV at fs (CI run); at sf 4 of 50 searches end with Q at 0.95 V, so the row is not measured there (offset runs); missed, listed in signoff/pending; 10.9 mV at fs on the schematic | extracted | CI run and offset runs, bench offset |
-| sense_offset_mean (own row), fs and sf | within 5 mV of zero | +4.5 mV at fs (CI run); not measured at sf, as above; listed | extracted | CI run and offset runs, bench offset |
-| sense_offset_nominal (own row): offset without mismatch at every corner | within 5 mV of zero | -27.4 mV at tt, -58.7 ss, -28.1 ff, -31.4 sf, -54.2 fs, missed, listed | extracted | offset runs, bench offset |
+| sense_offset (own row): offset sigma, 50 samples at fs and at sf | at most 15 mV | 19.06 mV at fs (mean +4.52, largest distance from the mean 2.67 sigmas, sample 23); at sf 4 of 50 searches end with Q at 0.95 V, so the row is not measured there (the other 46: sigma 11.94 mV, mean -36.57); missed, listed in signoff/pending; 10.9 mV at fs on the schematic | extracted | CI run, bench offset; the statistics of the samples that decided, by offset_spread.tcl's figures on the run's sample logs |
+| sense_offset_mean (own row), fs and sf | within 5 mV of zero | +4.52 mV at fs; not measured at sf, as above; listed | extracted | CI run, bench offset |
+| sense_offset_nominal (own row): offset without mismatch at every corner | within 5 mV of zero | -27.4 mV at tt, -58.7 ss, -28.1 ff, -31.4 sf, -54.2 fs, missed, listed | extracted | CI run, bench offset |
 | read_split (own row): split at SE, mean less three sigma, 20 samples at fs | at least 75 mV | 98.0 mV (mean 114.6, sigma 5.5) | extracted | CI run, bench slice |
 
-The read margin at fs: the least split over the samples (106 mV, CI run) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0. Against the offset without mismatch at fs (-54.2 mV, offset runs) the least split leaves 52 mV, 2.7 sigmas, so half of the split that the sigma figures count is taken by the built-in offset. Without the five outlying offset samples (see signoff/pending), the offset sigma is 11.8 mV and the least split 9.0 sigmas.
+The read margin at fs: the least split over the samples (106 mV, CI run) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0. Against the offset without mismatch at fs (-54.2 mV, CI run) the least split leaves 52 mV, 2.7 sigmas, so half of the split that the sigma figures count is taken by the built-in offset. Without the five outlying offset samples (see signoff/pending), the offset sigma is 11.8 mV and the least split 9.0 sigmas.
 
 The slice prints where the self-shutting path's low read line stops and how long its tail loop takes, from the lower of DB and DB# falling through 0.7 VDD (which stands in for the AND's threshold) to the tail below 0.3 V (slice runs, without mismatch):
 
@@ -156,20 +152,20 @@ In a fresh clone with an empty HOME (2026-12-25, on the code that made the bench
 
 ## Measured cost
 
-The CI run from commit e6042b9 took 43 minutes of wall time on 8 cores (column configuration 49 s, the macro's 2541 s), with a plot run beside it for part of the time, and a second clean-clone CI run, of commit 0f40060 (the same circuit and benches, with the energy bench's time limit raised and the model bench's settle measure shared), took 36.5 minutes (66 s and 2103 s; the whole-macro run 30.3 minutes) with the same verdicts. At most 3.3 GB went to one process, with six whole-macro runs at once at the start. CI does not meet its 30-minute aim, and this is listed in signoff/pending (bench_cost). Times below are wall times of each run in the CI run of commit e6042b9, with the machine fully loaded:
+CI is bounded at 60 minutes of wall time on 8 cores, with no single run over 45 minutes and at most 21 GB at once. The CI run (commit b496cfb) took 23.7 minutes on 8 cores: the column's configuration 21 s and the macro's 1391 s, with at most 3.3 GB in one process and `signoff run -j 7` (the six whole-macro runs and one small bench at a time). Every run but the whole-macro one had finished within 20 minutes; the whole-macro run set the wall time. The same circuit's code took 24.8 minutes in another clean-clone CI run, tried as a new user would, and 36.5 to 43 minutes in the recorded runs of commits 0f40060 and e6042b9 (`-j 6`, 41 minutes for cef6284), so wall times differ by almost a factor of two between machines of the project's kind. Times below are each run's wall time in the CI run, from its run folders' file times, with the machine loaded by the other runs:
 
-| Bench | Runs | Each run | Architecture's measured cost |
+| Bench | Runs | Each run | Earlier (CI run of commit e6042b9) |
 |---|---|---|---|
-| macro | 1 | 37 min | 30 min |
-| macro_corner | 5 | 8.4 to 9.7 min | 11 min |
-| slice | 65 | 45 to 93 s | 54 s |
-| snm | 100 | 1 to 4 s | 3 s |
-| energy | 1 | 90 s | 10 s |
-| input_timing | 5 | 4.6 to 12 min | 2 min |
-| offset | 50 | 21 to 54 s | 20 s |
-| model | 5 | 2 min | 3 min |
-| bist | 1 | 1.5 min | 1 min |
-| bist_flow | 1 | 3.4 min | 10 min |
-| pin_cap | no row | 13 s at tt, outside CI; not yet timed in CI | new |
+| macro | 1 | 21.7 min | 37 min |
+| macro_corner | 5 | 5.2 to 6.1 min | 8.4 to 9.7 min |
+| slice | 85 | 19 to 37 s | 45 to 93 s (65 runs) |
+| snm | 100 | 0.8 to 1.2 s | 1 to 4 s |
+| energy | 5 | 38 to 51 s | 90 s (1 run) |
+| input_timing | 5 | 2.1 to 3.5 min | 4.6 to 12 min |
+| offset | 105 | 5 to 12 s | 21 to 54 s (50 runs) |
+| model | 5 | 1.2 to 1.4 min | 2 min |
+| bist | 1 | 1.2 min | 1.5 min |
+| bist_flow | 1 | 1.5 min | 3.4 min |
+| pin_cap | no row, not run by CI | 13 s at tt, outside CI | new |
 
 The benches solve with KLU. The whole-macro run at tt took 77 minutes with Sparse 1.3 in the CI run before; on macro_corner at tt KLU took 8.5 minutes against Sparse's 19.1 with the same figures (signoff sim outside CI). The energy bench now writes all sixteen rows and reads once before it measures, which made it nine times longer.

@@ -6,11 +6,10 @@ Every figure below names the run that made it and says whether it comes from the
 
 Runs named below:
 
-- **CI run**: `bash .ci/run` on a clean clone of commit e6042b9, 2026-12-24, with an empty HOME: `signoff run -j 6` of the column's configuration (SIGNOFF PASS) and of the macro's (SIGNOFF OPEN, with sense_offset alone missed and listed in signoff/pending). Every transistor figure of the macro's configuration in that run simulates the drawn column's capacitance-only extraction with the other blocks as schematic.
+- **CI run**: `bash .ci/run` on a clean clone of commit b496cfb, 2026-12-25, with an empty HOME: `signoff run -j 7` of the column's configuration (SIGNOFF PASS) and of the macro's (SIGNOFF OPEN, with read_energy_corners, sense_offset, sense_offset_mean and sense_offset_nominal missed and listed in signoff/pending). Every transistor figure of the macro's configuration in that run simulates the drawn column's capacitance-only extraction with the other blocks as schematic. Its circuit is that of the CI run of commit e6042b9 (2026-12-24), whose figures it repeats where both measured; its macro_corner bench sets gmin to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction), which lowered the standby figures, and the figures of the earlier run named here come from that bench with the default gmin.
+- **Slice runs**: `signoff sim signoff/sram9t.toml slice --samples 0` at each corner, outside CI, on the code that added the loop measure, 2026-12-25 (extracted); their loop delays are not in the CI run's table.
 - **Crossings run**: `make crossings`, recorded in the crossings note, on the circuit of commit 492619b, which the CI run's circuit equals; its ff at -20 C whole-macro run was made again later with the benches' present solver settings.
-- **Self-test runs**: `signoff sim signoff/sram9t.toml bist` and `signoff sim signoff/sram9t.toml bist_flow`, outside CI, on the code that added the self-test's reset synchroniser, 2026-12-25; the figures before it are the same commands on commit 67f4745, whose self-test is the CI run's.
 - **Pin-capacitance run**: `signoff sim signoff/sram9t.toml pin_cap --corner tt`, outside CI, on the code that added the bench, 2026-12-25; schematic blocks (the input latches, clock_gen and the delay line, none of them drawn). Not run at the other corners.
-- **gmin runs**: `signoff sim signoff/sram9t.toml macro_corner --corner ff` and `--corner ss`, outside CI, 2026-12-25, with the bench's gmin set to 1e-15 (ngspice's default of 1e-12 puts about 2 pA on each junction); the same commands on commit 67f4745 with the default gmin gave the CI run's figures again. tt, sf and fs were not run with the smaller gmin.
 - **Plot runs**: `make -j2 plots`, signoff sim runs under build/plots on the circuit of commit e6042b9; each curve names its run.
 
 ## Pins
@@ -100,29 +99,32 @@ Every binding row of the specification, every own row, and their figure at each 
 |---|---|---|---|---|---|---|---|---|
 | read_access (ns) | at most 6 | 1.74 | 2.69 | 1.39 | 2.44 | 2.17 | extracted | CI run, slice |
 | read_access_stretch (ns) | at most 4 | 1.74 | 2.69 | 1.39 | 2.44 | 2.17 | extracted | CI run, slice |
-| read_bits over mismatch (bits wrong) | 0 | 0 in 20 samples | 0 in 20 samples | | | 0 in 20 samples | extracted | CI run, slice |
+| read_bits over mismatch (bits wrong) | 0 | 0 in 20 samples | 0 in 20 samples | | 0 in 20 samples (read_bits_sf) | 0 in 20 samples | extracted | CI run, slice |
 | sense_stability (tail restarts) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI run, slice |
 | write_time (ns) | at most 2.5 | 0.83 | 1.31 | 0.67 | 1.13 | 1.03 | extracted | CI run, slice |
 | function_tt, whole macro (bits wrong) | 0 | 0 | | | | | extracted | CI run, macro |
 | function, whole macro, four words (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | CI run, macro_corner |
 | active_current (uA) | at most 60 | 46.5 | | | | | extracted | CI run, macro |
-| standby (uA) | at most 3 at ff | 0.026 | 0.018 (gmin runs; 0.023 in the CI run) | 0.053 (gmin runs; 0.060 in the CI run) | 0.020 | 0.041 | extracted | CI run and gmin runs, macro_corner |
-| standby_stretch (uA) | at most 0.5 at ff | | | 0.053 (gmin runs; 0.060 in the CI run) | | | extracted | CI run and gmin runs, macro_corner |
+| standby (uA) | at most 3 at ff | 0.020 | 0.018 | 0.053 | 0.015 | 0.035 | extracted | CI run, macro_corner |
+| standby_stretch (uA) | at most 0.5 at ff | | | 0.053 | | | extracted | CI run, macro_corner |
 | hold_snm, least over mismatch (mV) | at least 200 at ss | | 578 (-20 C), 592 (85 C) | | | | schematic, the cell alone | CI run, snm |
 | read_energy (% saving) | at least 20 | 22.2 | | | | | extracted, both paths | CI run, energy |
+| read_energy_corners (% saving) | at least 20 | | 25.9 | 12.5, missed | 23.5 | 18.8, missed | extracted, both paths | CI run, energy |
+| read_energy_stretch (% saving) | at least 38 | 22.2, missed | | | | | extracted, both paths | CI run, energy |
 | model_access (%) | at most 15 | 0.11 | 0.77 | 0.33 | 0.13 | 0.05 | model against extracted | CI run, model |
 | input_setup (ns) | at most 0.5 | 0.101 | 0.178 | 0.073 | 0.191 | 0.079 | extracted | CI run, input_timing |
 | input_hold (ns) | at most 0.1 | 0.031 | 0.071 | 0.016 | 0.084 | 0.005 | extracted | CI run, input_timing |
-| sense_offset, sigma over 50 samples (mV) | at most 15 | | | | | 19.1, missed | extracted | CI run, offset |
-| sense_offset_mean (mV) | within 5 of zero | | | | | +4.5 | extracted | CI run, offset |
+| sense_offset, sigma over 50 samples (mV) | at most 15 | | | | not measured: 4 searches leave Q at 0.95 V | 19.06, missed | extracted | CI run, offset |
+| sense_offset_mean (mV) | within 5 of zero | | | | not measured, as above | +4.52 | extracted | CI run, offset |
+| sense_offset_nominal, without mismatch (mV) | within 5 of zero | -27.4, missed | -58.7, missed | -28.1, missed | -31.4, missed | -54.2, missed | extracted | CI run, offset |
 | read_split, mean less 3 sigma over 20 samples (mV) | at least 75 | | | | | 98.0 | extracted | CI run, slice |
-| bist_bench (failures) | 0 | 0 | | | | | model and RTL in Icarus | Self-test runs, bist |
-| bist_reset (unknown outputs) | 0 | 0 | | | | | model and RTL in Icarus | Self-test runs, bist |
-| bist_routing (violations) | 0 | 0 | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
-| bist_setup (ns of slack) | at least 0 | +0.257, worst of slow and fast | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
-| bist_hold (ns of slack) | at least 0 | +0.052, worst of slow and fast | | | | | stock flow, sky130hd | Self-test runs, bist_flow |
+| bist_bench (failures) | 0 | 0 | | | | | model and RTL in Icarus | CI run, bist |
+| bist_reset (unknown outputs) | 0 | 0 | | | | | model and RTL in Icarus | CI run, bist |
+| bist_routing (violations) | 0 | 0 | | | | | stock flow, sky130hd | CI run, bist_flow |
+| bist_setup (ns of slack) | at least 0 | +0.257, worst of slow and fast | | | | | stock flow, sky130hd | CI run, bist_flow |
+| bist_hold (ns of slack) | at least 0 | +0.052, worst of slow and fast | | | | | stock flow, sky130hd | CI run, bist_flow |
 
-The drawn column alone (the column's configuration, bench column) wrote and read both values in rows 0 and 15 with 0 bits wrong at all five corners in the CI run. sense_offset is the one row missed: it stands in signoff/pending with three recorded attempts and its analysis.
+The drawn column alone (the column's configuration, bench column) wrote and read both values in rows 0 and 15 with 0 bits wrong at all five corners in the CI run. The missed rows, read_energy_corners, sense_offset, sense_offset_mean and sense_offset_nominal, stand in signoff/pending with their recorded attempts and analysis.
 
 Inner figures of the slice at each corner (CI run, extracted):
 
@@ -134,6 +136,9 @@ Inner figures of the slice at each corner (CI run, extracted):
 | Last wordline, WD or SE fall to LG's fall (ns) | 0.97 | 1.46 | 0.73 | 1.39 | 1.18 |
 | Last wordline, WD or SE fall to PCH_B's fall (ns) | 1.10 | 1.66 | 0.84 | 1.57 | 1.34 |
 | RD pulses and SE pulses a read | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 |
+| Tail loop: lower of DB and DB# through 0.7 VDD to the tail below 0.3 V (ps; slice runs) | 229 | 296 | 198 | 274 | 262 |
+
+The architecture gives the AND 60 ps for the tail loop; the drawn column's loop is three to five times longer, and the low line falls on past the AND's threshold for that time.
 
 ## Crossings
 
@@ -155,21 +160,22 @@ No crossing ran the slice's mismatch samples, the energy, offset, input timing o
 |---|---|---|---|
 | Read bits wrong | 0 | 20 each at tt, ss and fs | CI run, slice (extracted) |
 | Split at SE at fs | mean 114.6 mV, sigma 5.5 mV, least 106.4 mV; mean less three sigma 98.0 mV (at least 75) | 20 at fs | CI run, slice (extracted) |
-| Amplifier input offset at fs | sigma 19.1 mV (at most 15, missed), mean +4.5 mV (within 5); 45 samples at mean +9.6 and sigma 11.8 mV, five between -35 and -46 mV | 50 at fs | CI run, offset (extracted) |
+| Amplifier input offset at fs | sigma 19.06 mV (at most 15, missed), mean +4.52 mV (within 5), largest distance from the mean 2.67 sigmas (sample 23), none beyond 3; 45 samples at mean +9.6 and sigma 11.8 mV, five between -35 and -46 mV | 50 at fs | CI run, offset (extracted) |
+| Amplifier input offset at sf | 4 of 50 searches end with Q at 0.95 V, neither high nor low, so the rows are not measured; the other 46: mean -36.57 mV, sigma 11.94 mV, largest distance 3.19 sigmas (sample 35) | 50 at sf | CI run, offset (extracted) |
+| Amplifier input offset without mismatch | -27.4 mV at tt, -58.7 ss, -28.1 ff, -31.4 sf, -54.2 fs | one run a corner | CI run, offset (extracted) |
 | Hold margin at ss | least 578 mV at -20 C (mean 611, sigma 14.2) and 592 mV at 85 C (mean 629, sigma 14.6) | 50 at each temperature | CI run, snm (schematic cell) |
 
-Read margin in sigmas at fs: the least split of the mismatch run (106.4 mV) is 5.6 offset sigmas of the extracted amplifier (19.1 mV), and the mean split (114.6 mV) is 6.0. Against the main group's sigma (11.8 mV) the least split is 9.0 sigmas; against the farthest offset sample (-46.3 mV) it leaves 60 mV. The amplifier's offset is measured on the column's own read-line ports, driven apart through kit switches, by bisection for the split at which Q turns over.
+Read margin at fs: the least split of the mismatch run (106.4 mV) is 5.6 offset sigmas of the extracted amplifier (19.06 mV), and the mean split (114.6 mV) is 6.0. Against the offset without mismatch at fs (-54.2 mV) the least split leaves 52 mV, 2.7 sigmas. Against the main group's sigma (11.8 mV) the least split is 9.0 sigmas; against the farthest offset sample (-46.3 mV) it leaves 60 mV. The amplifier's offset is measured on the column's own read-line ports, driven apart through kit switches, by bisection for the split at which Q turns over.
 
 ## Currents and energy
 
 | Figure | Value | Condition | Netlist | Run |
 |---|---|---|---|---|
 | Active current | 46.5 uA | tt, 10 MHz, alternating reads and writes of alternating data (the whole checkerboard sequence) | extracted | CI run, macro |
-| Standby, whole macro | 0.053 uA (0.060 with the default gmin, CI run) | ff (1.98 V, 85 C), CLK low, mean of the last 100 ns of 600 ns | extracted | gmin runs, macro_corner |
-| Standby of the array (VDDA) | -0.0004 uA (0.001, CI run) | ff | extracted | gmin runs, macro_corner |
-| Standby of the periphery (VDD) | 0.054 uA (0.059, CI run) | ff | extracted | gmin runs, macro_corner |
-| Standby at ss, whole macro (array, periphery) | 0.018 (-0.007, 0.025) uA; 0.023 (-0.005, 0.029) with the default gmin, CI run | ss (1.62 V, -20 C), CLK low | extracted | gmin runs, macro_corner |
-| Standby at the other corners, whole macro (array, periphery), default gmin | tt 0.026 (-0.005, 0.031), sf 0.020 (-0.005, 0.025), fs 0.041 (-0.006, 0.047) uA | CLK low | extracted | CI run, macro_corner |
+| Standby, whole macro | 0.053 uA (0.060 with the default gmin, CI run of commit e6042b9) | ff (1.98 V, 85 C), CLK low, mean of the last 100 ns of 600 ns | extracted | CI run, macro_corner |
+| Standby of the array (VDDA) | -0.0004 uA | ff | extracted | CI run, macro_corner |
+| Standby of the periphery (VDD) | 0.054 uA | ff | extracted | CI run, macro_corner |
+| Standby at the other corners, whole macro (array, periphery) | tt 0.020 (-0.007, 0.027), ss 0.018 (-0.007, 0.025), sf 0.015 (-0.006, 0.022), fs 0.035 (-0.008, 0.043) uA | CLK low | extracted | CI run, macro_corner |
 | Energy of a read and its precharge, self-shutting amplifier | 766 fJ for a read of 1 and a read of 0 together, 383 fJ a read | tt, amplifier, AND, output latch and read-line precharge of one column | extracted | CI run, energy |
 | The same, reference amplifier | 985 fJ for the two reads, 493 fJ a read | tt | extracted | CI run, energy |
 | Saving | 22.2 % | tt | extracted | CI run, energy |
@@ -179,7 +185,7 @@ The array's standby current is slightly negative at every corner but ff: the wri
 
 ### Where the read energy goes
 
-The energy bench splits each path's energy over the two measured reads (a read of 1 and a read of 0, each with its precharge) into three windows: the read, from CLK's rise to 2 ns after it, the rest of the high phase, and the precharge, from CLK's fall to the next rise. Run on the schematic leaves (--schematic), it also sums what each block of the path draws from the path's supply, from the channel currents of the devices that connect to it. The windows come from the energy runs, `signoff sim signoff/sram9t.toml energy` at each corner on commit 75d012e (extracted, the circuit of the CI run), and the blocks from the schematic energy runs, the same command with --schematic at tt and ff on commit c5b5262. The circuit did not change after them: the redesign of the AND and output latch that these figures called for was drawn and extracted as a trial, saved less than the column it would have replaced, and did not land (failures note).
+The energy bench splits each path's energy over the two measured reads (a read of 1 and a read of 0, each with its precharge) into three windows: the read, from CLK's rise to 2 ns after it, the rest of the high phase, and the precharge, from CLK's fall to the next rise. Run on the schematic leaves (--schematic), it also sums what each block of the path draws from the path's supply, from the channel currents of the devices that connect to it. The windows come from the CI run (extracted), and the blocks from the schematic energy runs, the same command with --schematic at tt and ff on commit c5b5262. The circuit did not change after them: the redesign of the AND and output latch that these figures called for was drawn and extracted as a trial, saved less than the column it would have replaced, and did not land (failures note).
 
 | Corner | Path | Read (fJ) | Rest of high phase (fJ) | Precharge (fJ) | Total (fJ) | Saving | Lowest read line |
 |---|---|---|---|---|---|---|---|
@@ -249,9 +255,9 @@ rtl/bist.sv runs March C- over the sixteen words with all-zero and all-one data,
 | March | M0 up w0; M1 up r0 w1; M2 up r1 w0; M3 down r0 w1; M4 down r1 w0; M5 up r0, with 0 and 1 as 0x0000 and 0xFFFF | |
 | Length of a run | 160 operations and 2 cycles to sample and compare the last read, 162 rising edges from the start to DONE, 1.30 us at an 8 ns cycle | |
 | Launch of A, D, RE and WE | flops on CLK's falling edge through a multiplexer ahead of the macro's pins, so the macro's hold is met by the whole high phase | |
-| Bench | 10 cases in Icarus around the model with typical parameters made in the same run: fault-free (the reset test), a cell stuck at 0, one stuck at 1, a cell that cannot fall, a coupled pair, a write that also writes a second word, TEST dropped in a run, a reset in a run released in a low phase, one released 0.05 ns after a rising edge (inside its hold window), and an input moved inside the model's hold; 0 failures, first failing addresses 6, 11, 4, 12, 10 and 3 as March C-'s order predicts, and both reset releases start a clean run on the third rising edge after RESET_N rises | Self-test runs, bist |
-| Reset | Asserted asynchronously, released through a synchroniser of two flops on the rising edge; 0 unknown outputs from reset through a whole run | Self-test runs, bist |
-| Stock flow, sky130hd, slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries, 5 % derate, 8 ns clock | 0 routing violations; worst setup slack +0.257 ns (slow) and hold slack +0.052 ns (fast, the synchronised reset's removal check on a rising-edge flop); +0.091 and +0.039 ns, both slow, before the synchroniser | Self-test runs, bist_flow |
+| Bench | 10 cases in Icarus around the model with typical parameters made in the same run: fault-free (the reset test), a cell stuck at 0, one stuck at 1, a cell that cannot fall, a coupled pair, a write that also writes a second word, TEST dropped in a run, a reset in a run released in a low phase, one released 0.05 ns after a rising edge (inside its hold window), and an input moved inside the model's hold; 0 failures, first failing addresses 6, 11, 4, 12, 10 and 3 as March C-'s order predicts, and both reset releases start a clean run on the third rising edge after RESET_N rises | CI run, bist |
+| Reset | Asserted asynchronously, released through a synchroniser of two flops on the rising edge; 0 unknown outputs from reset through a whole run | CI run, bist |
+| Stock flow, sky130hd, slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries, 5 % derate, 8 ns clock | 0 routing violations; worst setup slack +0.257 ns (slow) and hold slack +0.052 ns (fast, the synchronised reset's removal check on a rising-edge flop); +0.091 and +0.039 ns, both slow, before the synchroniser | CI run, bist_flow |
 
 ## Planted faults
 
