@@ -152,7 +152,7 @@ In a fresh clone with an empty HOME (2026-12-25, on the code that made the bench
 
 ## Measured cost
 
-CI is bounded at 60 minutes of wall time on 8 cores, with no single run over 45 minutes and at most 21 GB at once. The CI run (commit b496cfb) took 23.7 minutes on 8 cores: the column's configuration 21 s and the macro's 1391 s, with at most 3.3 GB in one process and `signoff run -j 7` (the six whole-macro runs and one small bench at a time). Every run but the whole-macro one had finished within 20 minutes; the whole-macro run set the wall time. The same circuit's code took 24.8 minutes in another clean-clone CI run, tried as a new user would, and 36.5 to 43 minutes in the recorded runs of commits 0f40060 and e6042b9 (`-j 6`, 41 minutes for cef6284), so wall times differ by almost a factor of two between machines of the project's kind. Times below are each run's wall time in the CI run, from its run folders' file times, with the machine loaded by the other runs:
+CI is bounded at 60 minutes of wall time on 8 cores, with no single run over 45 minutes and at most 21 GB at once. The CI run (commit b496cfb) took 23.7 minutes on 8 cores: the column's configuration 21 s and the macro's 1391 s, with at most 3.3 GB in one process and `signoff run -j 7` (the six whole-macro runs and one small bench at a time). Every run but the whole-macro one had finished within 20 minutes; the whole-macro run set the wall time. A second clean-clone CI run, of commit 7ff8fbe (the same code, with the documents and the pending list's text taken from the first run), took 25.5 minutes (22.5 s and 1496 s) with the same verdicts. The same circuit's code took 24.8 minutes in another clean-clone CI run, tried as a new user would, and 36.5 to 43 minutes in the recorded runs of commits 0f40060 and e6042b9 (`-j 6`, 41 minutes for cef6284), so wall times differ by almost a factor of two between machines of the project's kind. Times below are each run's wall time in the CI run, from its run folders' file times, with the machine loaded by the other runs:
 
 | Bench | Runs | Each run | Earlier (CI run of commit e6042b9) |
 |---|---|---|---|
