@@ -50,6 +50,16 @@ proc gate {x y {dir v} {xv {}}} {
     mcon $x $y
     via1 [expr {$xv eq "" ? $x : $xv}] $y
 }
+# foot of two fingers on the axis, sources to VSS on metal 1 at y, gates
+# joined and contacted on poly drop um below y
+proc foot {y drop} {
+    bar m1 -0.585 0.585 $y
+    via1 0 $y
+    m poly 0.145 [expr {$y - $drop}] 0.295 [expr {$y - $drop + 0.28}]
+    r poly -0.295 [expr {$y - $drop}] 0.295 [expr {$y - $drop + 0.27}]
+    pcon 0 [expr {$y - $drop + 0.135}] h
+    mcon 0 [expr {$y - $drop + 0.135}]
+}
 # VDD in from both edges to l and rr
 proc vdd {y {l {}} {rr {}}} {
     global E

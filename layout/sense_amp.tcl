@@ -74,12 +74,7 @@ foreach s {-1 1} {
 }
 # tail
 r li -0.085 $yF 0.085 $yE
-bar m1 -0.585 0.585 $yF
-via1 0 $yF
-m poly 0.145 [expr {$yF - 0.91}] 0.295 [expr {$yF - 0.63}]
-r poly -0.295 [expr {$yF - 0.91}] 0.295 [expr {$yF - 0.64}]
-pcon 0 [expr {$yF - 0.775}] h
-mcon 0 [expr {$yF - 0.775}]
+foot $yF 0.91
 # TAIL out to the right-hand track
 r m1 0 [expr {$yF - 0.89}] 1.43 [expr {$yF - 0.66}]
 via1 1.3 [expr {$yF - 0.775}]

@@ -17,12 +17,7 @@ foreach s {-1 1} {
 m m2 1.17 $yd 1.43 0
 bar li -0.86 0.86 $yd
 r li -0.085 $ym 0.085 $yd
-bar m1 -0.585 0.585 $ym
-via1 0 $ym
-m poly 0.145 [expr {$ym - 0.83}] 0.295 [expr {$ym - 0.55}]
-r poly -0.295 [expr {$ym - 0.83}] 0.295 [expr {$ym - 0.56}]
-pcon 0 [expr {$ym - 0.695}] h
-mcon 0 [expr {$ym - 0.695}]
+foot $ym 0.83
 rail m1 [expr {$ym - 0.81}] [expr {$ym - 0.58}]
 # D_B and D up to metal 3
 set y [expr {$yd - 0.695}]
